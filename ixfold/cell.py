@@ -1,0 +1,89 @@
+"""Cell objects: one circuit, its layout and every view written from them."""
+
+from pathlib import Path
+
+from . import lef as lef_writer
+from .circuits import icg as icg_circuit, tap as tap_circuit
+from .layout import icg as icg_layout, tap as tap_layout
+from .layout.stage import STYLES
+from .schematic import write_cdl
+from .verilog import write_verilog
+
+FAMILIES = {
+    "icg": (icg_circuit, icg_layout),
+    "tap": (tap_circuit, tap_layout),
+}
+PLANNED = ("dlh", "dll", "dlhr", "icgte", "ckmux2")
+DRAWN_STYLES = ("finger", "drain-inner")
+
+
+class CellError(ValueError):
+    pass
+
+
+class Cell:
+    def __init__(self, template, family, drive, style, name=None):
+        if family not in FAMILIES:
+            if family in PLANNED:
+                raise CellError(f"family {family} is not built yet")
+            raise CellError(f"unknown family {family}; known families: {', '.join(sorted(FAMILIES))}")
+        circuit_module, layout_module = FAMILIES[family]
+        if family != "tap":
+            if style not in STYLES:
+                raise CellError(f"unknown style {style}; known styles: {', '.join(STYLES)}")
+            if style not in DRAWN_STYLES:
+                raise CellError(f"style {style} is not built yet")
+        if drive not in circuit_module.DRIVES:
+            offered = ", ".join(str(value) for value in circuit_module.DRIVES)
+            raise CellError(f"{family} offers drives {offered}, not {drive}")
+        self.template = template
+        self.circuit = circuit_module.circuit(drive, style, name=name)
+        self.canvas = layout_module.draw(self.circuit, template)
+
+    @property
+    def name(self):
+        return self.circuit.name
+
+    def pins(self):
+        uses = {"VDD": "POWER", "VSS": "GROUND"}
+        return [(port, self.circuit.directions[port], uses.get(port, "SIGNAL")) for port in self.circuit.ports]
+
+    def write_gds(self, path):
+        self.canvas.write_gds(path)
+        return Path(path)
+
+    def write_cdl(self, path):
+        write_cdl(self.circuit, path)
+        return Path(path)
+
+    def write_lef(self, path):
+        return lef_writer.write_lef(self.canvas.cell, path, pins=self.pins(), site=self.template.site.name)
+
+    def write_verilog(self, path):
+        write_verilog(self.circuit, path)
+        return Path(path)
+
+    def write_liberty(self, path):
+        raise CellError("Liberty is not built yet")
+
+    def write_views(self, folder):
+        """GDS, CDL, LEF and Verilog under folder/gds, cdl, lef and verilog."""
+        folder = Path(folder)
+        written = []
+        for kind, suffix, writer in (
+            ("gds", "gds", self.write_gds),
+            ("cdl", "cdl", self.write_cdl),
+            ("lef", "lef", self.write_lef),
+            ("verilog", "v", self.write_verilog),
+        ):
+            (folder / kind).mkdir(parents=True, exist_ok=True)
+            written.append(writer(folder / kind / f"{self.name}.{suffix}"))
+        return written
+
+
+def icg(template, drive=8, style="drain-inner", name=None):
+    return Cell(template, "icg", drive, style, name=name)
+
+
+def tap(template, name=None):
+    return Cell(template, "tap", 1, "none", name=name)
