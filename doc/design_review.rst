@@ -1,0 +1,157 @@
+Design review
+=============
+
+Before any design work, the plan was given with the requirements alone to
+reviewers who had no part in it. They reported each fault with a case that
+fails, and the plan was changed. Rows R1 to R12 are their findings, and row C1
+came from a second reading of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why there is none
+     - Covered by
+   * - R1
+     - high
+     - The platform's power grid drops a Metal1-to-TopMetal1 via stack on every
+       rail under every TopMetal1 stripe (every 75.6 um), with a Metal2 pad on
+       the VDD rail. A cell whose Metal2 crosses its middle VDD rail is shorted
+       to VDD wherever it lands under a stripe, and detailed routing reports
+       nothing because both shapes are fixed.
+     - No Metal2 in any cell. The output stage is in one half and the logic in
+       the other, and the one net that crosses the middle (the output stage's
+       gate) crosses on GatPoly through a gap in the middle tie strip. The
+       stock power grid is kept.
+     - ``tests/test_layout.py::test_no_metal2_or_above``. The routed block's
+       LVS is not yet covered and waits for the central block.
+   * - R2
+     - high
+     - The central configuration compared the committed Liberty and Verilog of
+       all ten cells with a build of four, so the rebuilt check would fail on
+       every landing once the release exists.
+     - One Liberty file per cell and corner, each a whole library. The rebuilt
+       and corner entries name only the configuration's own cells.
+     - signoff/central.toml compares only the views of its two cells
+       ([[rebuilt]]).
+   * - R3
+     - high
+     - About 9,000 ngspice runs for the release at two corners, most of them
+       12-step constraint bisections, put CI at about 65 min on 8 cores and
+       past two hours on 2 cores.
+     - The budget is set for 2 cores. At most 300 analyses per cell and corner,
+       one ngspice process per table looping with ``alterparam``, searches
+       seeded from the neighbouring grid point with at most 8 steps, and
+       planted faults only in the central configuration.
+     - Not yet covered. Waits for the characteriser and its analysis limit.
+   * - R4
+     - high
+     - A criterion of "the output reaches its rail" puts a clock gate's setup
+       on the metastable edge. The kit's sg13g2_lgcp_1 at tt still gives a full
+       GCLK pulse 451 ps late at 52.7 ps of setup, where its table says
+       74.5 ps, and sign-off never sees the push-out.
+     - A trial passes only if the 50% crossing comes within 1.1 times the delay
+       measured with ample margin and, for a clock gate, the GCLK high time is
+       within 10% of nominal. The search stops with an error unless its range
+       brackets the edge.
+     - Not yet covered. Waits for the characteriser and its run on the
+       extracted sg13g2_lgcp_1.
+   * - R5
+     - high
+     - The latch fmax bench toggled GATE with D idle, so Q never moved, every
+       trial failed and the log bisection quietly returned 10 MHz. ngspice
+       exits 0 even when a ``.meas`` fails.
+     - The latch bench drives D at f/2 and judges Q over its own period. The
+       search simulates both ends first and stops if 10 MHz fails or 10 GHz
+       passes. Every log is read, and a failed measure or a missing value is an
+       error.
+     - Not yet covered. Waits for the benches.
+   * - R6
+     - medium
+     - The style was not part of the cell name, so a sweep wrote nine layouts
+       under three names into build/gds, and a finger build of a release cell
+       replaced its GDS.
+     - The release manifest records each cell's style. Study variants are named
+       ixf_FAMILY_DRIVE_STYLE, built under build/study/ and extracted into
+       their own folder.
+     - Not yet covered. Waits for the sweep command and the study
+       configuration.
+   * - R7
+     - medium
+     - The rebuilt check lets Liberty drift by 1% or 0.5 ps but compares
+       Verilog exactly, and the Verilog copied Liberty values. A 0.2% drift of
+       a 150 ps delay flips a printed digit about one time in three, and the
+       last bisection step was 0.73 ps.
+     - The Verilog is written from the committed Liberty, never from a fresh
+       characterisation. The constraint search ends with a bracket under
+       0.5 ps.
+     - Not yet covered. Waits for Liberty and the Verilog writer with delays.
+   * - R8
+     - medium
+     - With a tie column every four fingers and ties only between groups,
+       drives 4 and 8 had a single group and no tie column, so tap-split was
+       silently the same as drain-inner.
+     - Tie columns stand at both ends of every group. The group size is lowered
+       until there are two groups, and a request that still gives fewer is
+       refused.
+     - Not yet covered. Waits for the tap-split style.
+   * - R9
+     - medium
+     - A tie column butted against a 0.34 um source strip puts the implant edge
+       0.07 um from the source contact, which breaks Cnt.g1 (NMOS) and Cnt.g2
+       (PMOS), both 0.09 um.
+     - A butted source strip is Cnt.f + Cnt.a + Cnt.g1 = 0.36 um wide and the
+       tie part at least pSD.e = 0.30 um. Cnt.g1, Cnt.g2, pSD.e and pSD.f are
+       in the rule table.
+     - ``tests/test_rules.py`` compares Cnt.g1, Cnt.g2, pSD.e and pSD.f with
+       the kit's deck. DRC of the tap-split variants waits for the study.
+   * - R10
+     - medium
+     - With the output stage split over both halves and the logic crossing on
+       two nets, the central cells came out about 1.5 times the kit cell plus a
+       buffer (ixf_icg_8 about 76 um² against 50.8 um²).
+     - The whole output stage goes in one half and the logic in the other. The
+       estimate is 15 sites (54.4 um²) for ixf_icg_8 and 20 sites (72.6 um²)
+       for ixf_icg_16.
+     - Not yet covered. Waits for the area rows of the comparison with the
+       kit.
+   * - R11
+     - medium
+     - signoff copies the project with what it has built and runs a fault's
+       build only if one is given, so a patch to the layout code left the old
+       GDS in place and LVS passed. Characterising in that build would cost
+       about 77 CPU min and fails on the latch-as-AND copy.
+     - Every fault entry names a build that regenerates only the patched
+       cell's GDS and CDL (and its Verilog where the patch touches it), with no
+       characterisation.
+     - Not yet covered. Waits for the four fault entries.
+   * - R12
+     - medium
+     - The kit's junction parameters give drain-inner 20 to 30% less junction
+       capacitance, but the gate overlap (about 0.45 fF/um) is the same in both
+       styles and larger. The bare output devices simulated 18%, 10% and 5%
+       lower at drives 4, 8 and 16 with the fingers in both halves, and less
+       with the stage in one half, so the 15% target is missed.
+     - None to the design, because minimum drain spacing cannot reach the
+       target. The misses are listed in signoff/pending from the start, and the
+       study sweeps the drain contact-to-gate spacing d at drive 8 to show
+       where 15% is reached.
+     - Not yet covered. Waits for the study's output capacitance runs and
+       their hand check.
+   * - C1
+     - high
+     - The setup and hold criterion is wrong wherever the correct result is no
+       output transition. For a falling GATE just before CLK rises, the correct
+       trial has no GCLK crossing and fails the delay criterion, while a GATE
+       that falls far too late gives a full, punctual pulse and passes. The
+       search then brackets the edge between full and degraded pulses, and the
+       table allows setup times that give runt pulses. Hold for a rising GATE
+       and latch hold have the same fault.
+     - Where no transition is expected, a trial passes only if the output stays
+       within 10% of VDD of its correct rail until the latch reopens (for latch
+       hold, counted from GATE closing).
+     - Not yet covered. Waits for characterisation, and is listed in
+       signoff/pending.
