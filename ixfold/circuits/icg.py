@@ -50,17 +50,17 @@ def circuit(drive, style, name=None):
 
     # nand of clock and enable
     fingers = nand_fingers(drive)
-    # one series stack per finger pair, as drawn
+    # one series stack per finger, as drawn
     for stack in range(fingers):
         c.add(
             Device(f"MNNC{stack}", NMOS, f"nz{stack}", "CLK", "VSS", NAND_N),
-            Device(f"MNNE{stack}", NMOS, "net3", "en", f"nz{stack}", NAND_N),
+            Device(f"MNNE{stack}", NMOS, "gclkn", "en", f"nz{stack}", NAND_N),
         )
     c.add(
-        Device("MPNC", PMOS, "net3", "CLK", "VDD", NAND_P * fingers, fingers),
-        Device("MPNE", PMOS, "net3", "en", "VDD", NAND_P * fingers, fingers),
+        Device("MPNC", PMOS, "gclkn", "CLK", "VDD", NAND_P * fingers, fingers),
+        Device("MPNE", PMOS, "gclkn", "en", "VDD", NAND_P * fingers, fingers),
     )
 
     # output stage
-    c.add(*pair("OUT", "GCLK", "net3", round(UNIT_N * drive, 4), round(UNIT_P * drive, 4), drive, "output"))
+    c.add(*pair("OUT", "GCLK", "gclkn", round(UNIT_N * drive, 4), round(UNIT_P * drive, 4), drive, "output"))
     return c

@@ -170,7 +170,7 @@ def draw(circuit, template):
     for name in ("t1", "s3", "s4b"):
         row.strap("p", c[name], "rail")
 
-    # NAND: net3 on track 2, supplies on the even strips
+    # NAND: gclkn on track 2, supplies on the even strips
     for index in range(0, 2 * fingers + 1, 4):
         row.strap("n", c[f"u{index}"], "rail")
     for index in range(0, 2 * fingers + 1):
@@ -181,9 +181,9 @@ def draw(circuit, template):
             row.strap("p", c[name], 2, y0=nand_p_bottom)
     for index in range(2, 2 * fingers, 4):
         row.strap("n", c[f"u{index}"], 2)
-    net3_left = c["u1"]
+    gclkn_left = c["u1"]
     row.pad(x["cross"], 2)
-    row.wire(2, net3_left, x["cross"])
+    row.wire(2, gclkn_left, x["cross"])
 
     # output stage; its last gate climbs to the pad in the upper row
     cross_top = snap(height - (row.track(2) - rule("Cnt.d")))
