@@ -1,10 +1,10 @@
 Design review
 =============
 
-Before any design work, the plan was given with the requirements alone to
-reviewers who had no part in it. They reported each fault with a case that
-fails, and the plan was changed. Rows R1 to R12 are their findings, and row C1
-came from a second reading of the changed plan.
+Rows R1 to R12 are the findings of Design review of the Ixfold plan, each
+with a case that fails, and the plan was changed before any design work. Row
+C1 came from a second reading of the changed plan and the specification. For
+each row we give the fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,10 @@ came from a second reading of the changed plan.
        every landing once the release exists.
      - One Liberty file per cell and corner, each a whole library. The rebuilt
        and corner entries name only the configuration's own cells.
-     - signoff/central.toml compares only the views of its two cells
-       ([[rebuilt]]).
+     - ``tests/test_config.py::test_rebuilt_views_are_own_cells_only``, and
+       the rebuilt check of ``signoff run signoff/central.toml``, which passes
+       with only the two central cells built. Liberty entries wait for
+       characterisation.
    * - R3
      - high
      - About 9,000 ngspice runs for the release at two corners, most of them
@@ -116,8 +118,9 @@ came from a second reading of the changed plan.
      - The whole output stage goes in one half and the logic in the other. The
        estimate is 15 sites (54.4 um²) for ixf_icg_8 and 20 sites (72.6 um²)
        for ixf_icg_16.
-     - Not yet covered. Waits for the area rows of the comparison with the
-       kit.
+     - The central run of ``signoff run signoff/central.toml`` gives
+       ixf_icg_8 17 sites (61.69 um²), two sites over the estimate. The
+       comparison with the kit waits for the study.
    * - R11
      - medium
      - signoff copies the project with what it has built and runs a fault's
@@ -153,5 +156,6 @@ came from a second reading of the changed plan.
      - Where no transition is expected, a trial passes only if the output stays
        within 10% of VDD of its correct rail until the latch reopens (for latch
        hold, counted from GATE closing).
-     - Not yet covered. Waits for characterisation, and is listed in
-       signoff/pending.
+     - Not yet covered. The rule is part of the trial criteria in
+       doc/characterisation.rst, and the case is listed in signoff/pending
+       until the characteriser is built.
