@@ -75,25 +75,33 @@ def draw(circuit, template):
     x["cross"] = snap(cursor + rule("Gat.d") + half_gate)
 
     # contact centres
+    pad = rule("Cnt.f") + rule("Cnt.a") / 2
+
     def mid(name):
         return snap((x[name][0] + x[name][1]) / 2)
 
+    def at_left(name):
+        return snap(x[name][0] + pad)
+
+    def at_right(name):
+        return snap(x[name][1] - pad)
+
     c = {
-        "t0": snap(x["t0"][1] - rule("Cnt.f") - rule("Cnt.a") / 2),
-        "t1": snap(x["t1"][0] + rule("Cnt.f") + rule("Cnt.a") / 2),
-        "s0": snap(x["s0"][1] - rule("Cnt.f") - rule("Cnt.a") / 2),
+        "t0": at_right("t0"),
+        "t1": at_left("t1"),
+        "s0": at_right("s0"),
         "s1": mid("s1"),
         "s2": s2_contact,
         "s3": mid("s3"),
-        "s4": snap(x["s4"][0] + rule("Cnt.f") + rule("Cnt.a") / 2),
-        "s4b": snap(x["s4b"][1] - rule("Cnt.f") - rule("Cnt.a") / 2),
-        "s5": snap(x["s5"][0] + rule("Cnt.f") + rule("Cnt.a") / 2),
-        "u0": snap(x["u0"][1] - rule("Cnt.f") - rule("Cnt.a") / 2),
+        "s4": at_left("s4"),
+        "s4b": at_right("s4b"),
+        "s5": at_left("s5"),
+        "u0": at_right("u0"),
     }
     last = f"u{2 * fingers}"
     for index in range(1, 2 * fingers):
         c[f"u{index}"] = mid(f"u{index}")
-    c[last] = snap(x[last][0] + rule("Cnt.f") + rule("Cnt.a") / 2)
+    c[last] = at_left(last)
 
     # cell width
     stage_right = snap(x["cross"] + half_gate + outer)
