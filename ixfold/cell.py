@@ -63,9 +63,6 @@ class Cell:
         write_verilog(self.circuit, path)
         return Path(path)
 
-    def write_liberty(self, path):
-        raise CellError("Liberty is not built yet")
-
     def write_views(self, folder):
         """GDS, CDL, LEF and Verilog under folder/gds, cdl, lef and verilog."""
         folder = Path(folder)

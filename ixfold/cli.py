@@ -59,11 +59,11 @@ def main():
 
 @main.command()
 @click.argument("family")
-@click.option("--drive", type=int, default=None, help="drive strength (default: the family's first)")
+@click.option("--drive", type=int, default=None, help="drive strength (default 8)")
 @click.option("--style", default="drain-inner", show_default=True, help="finger, drain-inner or tap-split")
 @click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--template", "template_name", default="sg13g2_dh", show_default=True)
-@click.option("--name", default=None, help="cell name (default ixf_FAMILY_DRIVE)")
+@click.option("--name", default=None, help="cell name (default: the family's, such as ixf_icg_8 or ixf_tap_dh)")
 def cell(family, drive, style, out, template_name, name):
     """Build one cell: GDS, CDL, LEF and Verilog."""
     if family == "tap":

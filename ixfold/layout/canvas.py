@@ -76,7 +76,6 @@ class Half:
         self.canvas.pin(name, x0, self.y(y0), x1, self.y(y1))
 
 
-
 # Metal2 and above, with their vias
 UPPER_LAYERS = {10, 19, 29, 30, 49, 50, 66, 67, 125, 126, 133, 134}
 

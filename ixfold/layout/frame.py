@@ -11,8 +11,8 @@ def contact_count(length):
     return max(count, 0)
 
 
-def contact_column(half, x_center, y0, y1, count=None):
-    """Contacts centred in a strip from y0 to y1; returns the span they cover."""
+def contact_span(y0, y1, count=None):
+    """Span of count contacts centred in a strip from y0 to y1 (default: as many as fit)."""
     size, space = rule("Cnt.a"), rule("Cnt.b")
     if count is None:
         count = contact_count(y1 - y0)
@@ -20,10 +20,17 @@ def contact_column(half, x_center, y0, y1, count=None):
         raise ValueError(f"no contact fits between {y0} and {y1}")
     span = count * size + (count - 1) * space
     bottom = snap((y0 + y1 - span) / 2)
+    return bottom, snap(bottom + span), count
+
+
+def contact_column(half, x_center, y0, y1, count=None):
+    """Contacts centred in a strip from y0 to y1; returns the span they cover."""
+    size, space = rule("Cnt.a"), rule("Cnt.b")
+    bottom, top, count = contact_span(y0, y1, count)
     for index in range(count):
         y = bottom + index * (size + space)
         half.rect("Cont", x_center - size / 2, y, x_center + size / 2, y + size)
-    return bottom, snap(bottom + span)
+    return bottom, top
 
 
 def draw_frame(canvas, template, width, gaps=(), pmos_implant=True):

@@ -2,7 +2,7 @@
 
 from ..rules import rule
 from .canvas import snap
-from .frame import contact_column
+from .frame import contact_column, contact_span
 
 
 class LogicRow:
@@ -34,37 +34,30 @@ class LogicRow:
         self.tracks = [snap(first + index * pitch) for index in range(3)]
 
         # track over the PMOS band, under the rail
-        _, contact_top = self._contacts_span(self.p_bottom, self.p_top)
+        _, contact_top, _ = contact_span(self.p_bottom, self.p_top)
         self.over_track = snap(contact_top + rule("M1.c1") + rule("M1.b"))
         if self.over_track + rule("M1.a") + rule("M1.b") > row - template.rail.width / 2 + 1e-9:
             raise ValueError("no room for a track over the PMOS band")
         if self.tracks[-1] + rule("M1.a") + rule("M1.b") > self.strap_bottom(self.p_bottom, self.p_top) + 1e-9:
             raise ValueError("channel tracks run into the PMOS contacts")
 
-    @staticmethod
-    def _contacts_span(y0, y1):
-        from .frame import contact_count
-        size, space = rule("Cnt.a"), rule("Cnt.b")
-        count = contact_count(y1 - y0)
-        span = count * size + (count - 1) * space
-        bottom = snap((y0 + y1 - span) / 2)
-        return bottom, snap(bottom + span)
-
     def strap_bottom(self, y0, y1):
-        return snap(self._contacts_span(y0, y1)[0] - rule("M1.c1"))
+        return snap(contact_span(y0, y1)[0] - rule("M1.c1"))
 
     def track(self, index):
         if index == "over":
             return self.over_track
         return self.tracks[index - 1]
 
+    def _band(self, band, y0, y1):
+        low, high = (self.n_bottom, self.n_top) if band == "n" else (self.p_bottom, self.p_top)
+        return (low if y0 is None else y0), (high if y1 is None else y1)
+
     # drawing
 
     def active(self, band, x0, x1, y0=None, y1=None):
-        if band == "n":
-            self.half.rect("Activ", x0, y0 or self.n_bottom, x1, y1 or self.n_top)
-        else:
-            self.half.rect("Activ", x0, y0 or self.p_bottom, x1, y1 or self.p_top)
+        y0, y1 = self._band(band, y0, y1)
+        self.half.rect("Activ", x0, y0, x1, y1)
 
     def column(self, x, low=False, high=False, top=None, bottom=None):
         """Gate column over both bands, joined to a lane where asked."""
@@ -82,10 +75,7 @@ class LogicRow:
         """Contacts in a strip, with Metal1 on to a rail, a track or nowhere."""
         metal = rule("M1.a") / 2
         cap = rule("M1.c1")
-        if band == "n":
-            y0, y1 = y0 or self.n_bottom, y1 or self.n_top
-        else:
-            y0, y1 = y0 or self.p_bottom, y1 or self.p_top
+        y0, y1 = self._band(band, y0, y1)
         bottom, top = contact_column(self.half, x, y0, y1)
         low, high = bottom - cap, top + cap
         if to == "rail":
