@@ -1,4 +1,4 @@
-"""Command line: ixfold cell, ixfold build."""
+"""Command line: ixfold cell, ixfold build, ixfold compare."""
 
 import os
 import shutil
@@ -8,9 +8,11 @@ from pathlib import Path
 
 import click
 
+from . import compare as study
 from . import lef as lef_writer
 from .cell import Cell, CellError
 from .library import CONFIGS, RELEASE
+from .spice import SpiceError
 from .template import Template, TemplateError
 
 
@@ -85,6 +87,29 @@ def build(config, out, template_name):
     cells = [(*RELEASE[name], name) for name in CONFIGS[config]]
     for path in _build(cells, template_name, out):
         click.echo(f"wrote {path}")
+
+
+@main.command()
+@click.option("--corners", default="typ,slow", show_default=True)
+@click.option("--out", default="reports/compare.md", show_default=True, type=click.Path(dir_okay=False))
+@click.option("--build", "build_dir", default="build/compare", show_default=True, type=click.Path(file_okay=False))
+@click.option("-j", "--jobs", default=2, show_default=True, type=click.IntRange(min=1))
+def compare(corners, out, build_dir, jobs):
+    """Compare ixf_icg_8 with the kit's clock gate and buffer after extraction."""
+    command = ["ixfold compare"]
+    for option, value, default in (("--corners", corners, "typ,slow"), ("--out", out, "reports/compare.md"),
+                                   ("--build", build_dir, "build/compare"), ("-j", jobs, 2)):
+        if value != default:
+            command.append(f"{option} {value}")
+    try:
+        found = study.run("ixf_icg_8", corners.split(","), out, build_dir, " ".join(command), jobs=jobs,
+                          progress=click.echo)
+    except (study.CompareError, SpiceError) as error:
+        raise click.ClickException(str(error))
+    click.echo(f"wrote {out} with {len(found)} misses")
+    for figure, corner, ours, kit in found:
+        where = f" at {corner}" if corner else ""
+        click.echo(f"miss: {figure.heading}{where}: {ours:.{figure.digits}f} against {kit:.{figure.digits}f}")
 
 
 if __name__ == "__main__":
