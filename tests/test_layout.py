@@ -3,6 +3,8 @@ import pytest
 
 from ixfold import Template, icg, tap
 from ixfold.layout.canvas import LAYERS, upper_metal
+from ixfold.layout.frame import tie_pieces
+from ixfold.rules import rule
 
 
 @pytest.fixture(scope="module")
@@ -43,21 +45,68 @@ def test_size_on_site_grid(cells, template):
         assert abs(sites - round(sites)) < 1e-6, cell.name
 
 
-def test_one_gate_crosses_the_middle(template):
-    cell = icg(template, drive=8, style="drain-inner").canvas.cell
+def _crossings(cell, template):
+    """x spans of the poly across the middle tie, overlapping shapes merged."""
     middle = template.site.row_height
-    crossing = [box for box in _boxes(cell, "GatPoly") if box[0][1] < middle < box[1][1]]
-    assert len(crossing) == 1
+    spans = sorted((box[0][0], box[1][0]) for box in _boxes(cell, "GatPoly") if box[0][1] < middle < box[1][1])
+    merged = []
+    for x0, x1 in spans:
+        if merged and x0 <= merged[-1][1] + 1e-9:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+        else:
+            merged.append((x0, x1))
+    return merged
 
 
-def test_middle_tie_reaches_both_edges(template):
-    cell = icg(template, drive=8, style="drain-inner").canvas.cell
-    (_, _), (width, _) = _boxes(cell, "prBoundary")[0]
+def _middle_ties(cell, template):
     middle = template.site.row_height
-    ties = [box for box in _boxes(cell, "Activ") if box[0][1] < middle < box[1][1]]
-    assert min(box[0][0] for box in ties) == 0
-    assert max(box[1][0] for box in ties) == pytest.approx(width)
-    assert len(ties) == 2
+    return sorted(box for box in _boxes(cell, "Activ") if box[0][1] < middle < box[1][1])
+
+
+def test_only_poly_crosses_the_middle(cells, template):
+    rail = (template.site.row_height - template.rail.width / 2, template.site.row_height + template.rail.width / 2)
+    for cell in cells:
+        metal = [box for box in _boxes(cell.canvas.cell, "Metal1") if box[0][1] < rail[0] and box[1][1] > rail[1]]
+        assert metal == [], cell.name
+
+
+def test_crossings_sit_in_tie_gaps(template):
+    for drive in (4, 8, 16):
+        cell = icg(template, drive=drive).canvas.cell
+        crossings = _crossings(cell, template)
+        assert len(crossings) == 2
+        for x0, x1 in crossings:
+            for (t0, _), (t1, _) in _middle_ties(cell, template):
+                assert x1 + rule("Gat.d") <= t0 + 1e-9 or t1 + rule("Gat.d") <= x0 + 1e-9
+
+
+def test_middle_tie_pieces_keep_area_and_reach_both_edges(cells, template):
+    for cell in cells:
+        (_, _), (width, _) = _boxes(cell.canvas.cell, "prBoundary")[0]
+        ties = _middle_ties(cell.canvas.cell, template)
+        assert ties[0][0][0] == 0
+        assert ties[-1][1][0] == pytest.approx(width)
+        for (x0, y0), (x1, y1) in ties:
+            assert (x1 - x0) * (y1 - y0) >= rule("Act.d") - 1e-9, cell.name
+
+
+def _pieces(crossings, width=6.72):
+    return tie_pieces(Template.load("sg13g2_dh"), width, crossings)
+
+
+def test_tie_piece_at_act_d_is_kept():
+    # 0.41 um of 0.30 um tie is 0.123 um2, just over Act.d
+    assert _pieces([(2.0, 2.3), (2.85, 3.0)]) == [(0.0, 1.93), (2.37, 2.78), (3.07, 6.72)]
+
+
+def test_tie_piece_under_act_d_is_dropped():
+    assert _pieces([(2.0, 2.3), (2.84, 3.0)]) == [(0.0, 1.93), (3.07, 6.72)]
+
+
+@pytest.mark.parametrize("crossings", [[(6.25, 6.38)], [(0.2, 0.33)]])
+def test_tie_end_piece_too_short_is_refused(crossings):
+    with pytest.raises(ValueError, match="both cell edges"):
+        _pieces(crossings)
 
 
 def test_every_port_labelled_on_metal(cells):
@@ -73,13 +122,15 @@ def test_gds_is_deterministic(template, tmp_path):
     assert first.read_bytes() == second.read_bytes()
 
 
-def test_output_fingers_follow_style(template):
-    # drain-inner ends each output stack with a source, finger with a drain
-    def straps(style):
-        cell = icg(template, drive=8, style=style).canvas.cell
-        narrow = [box for box in _boxes(cell, "Metal1") if box[1][0] - box[0][0] < 0.5 and box[1][1] < 2.0]
-        sources = [box for box in narrow if box[0][1] == 0]
-        drains = [box for box in narrow if box[0][1] > 0]
-        return len(sources), len(drains)
-    assert straps("drain-inner") == (5, 4)
-    assert straps("finger") == (4, 5)
+@pytest.mark.parametrize("style, ends, drains", [("drain-inner", "S", 4), ("finger", "D", 5)])
+def test_output_fingers_follow_style(template, style, ends, drains):
+    canvas = icg(template, drive=8, style=style).canvas
+    stage = canvas.stage
+    assert stage.nets[0] == stage.nets[-1] == ends
+    pin = [polygon.bounding_box() for polygon in canvas.cell.polygons
+           if (polygon.layer, polygon.datatype) == LAYERS["Metal1.pin"] and polygon.bounding_box()[1][1] < 3]
+    (left, bottom), (right, top) = [box for box in pin if box[0][1] > 0][0]
+    # NMOS drain straps rise to the top of the output strap
+    straps = [box for box in _boxes(canvas.cell, "Metal1")
+              if box[1][1] == pytest.approx(top) and box[0][1] < bottom and left - 1e-9 <= box[0][0] <= right]
+    assert len(straps) == drains

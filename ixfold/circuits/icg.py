@@ -4,17 +4,18 @@ from . import NMOS, PMOS, Circuit, Device, pair
 
 DRIVES = (4, 8, 16)
 
+# output stage per unit of drive, as the kit's sg13g2_lgcp_1
 UNIT_N = 0.74
 UNIT_P = 1.12
 
-LOGIC_N = 0.50
+# latch, clock and enable inverters in the logic half
+LOGIC_N = 0.41
 LOGIC_P = 0.62
-NAND_N = 0.50
-NAND_P = 0.96
 
-
-def nand_fingers(drive):
-    return max(2, drive // 4)
+# NAND fingers; its NMOS height is what the band leaves above the clock strap below it
+NAND_N = 0.70
+NAND_P = 0.68
+NAND_STACKS = 2
 
 
 def circuit(drive, style, name=None):
@@ -35,30 +36,28 @@ def circuit(drive, style, name=None):
 
     # mux latch m = !((clkn & GATE) | (CLK & en))
     c.add(
-        Device("MNLE", NMOS, "ny", "en", "VSS", LOGIC_N),
-        Device("MNLC", NMOS, "m", "CLK", "ny", LOGIC_N),
-        Device("MNLCN", NMOS, "m", "clkn", "nx", LOGIC_N),
         Device("MNLG", NMOS, "nx", "GATE", "VSS", LOGIC_N),
-        Device("MPLE", PMOS, "p1", "en", "m", LOGIC_P),
-        Device("MPLC", PMOS, "m", "CLK", "p1", LOGIC_P),
-        Device("MPLCN", PMOS, "p1", "clkn", "VDD", LOGIC_P),
-        Device("MPLG", PMOS, "VDD", "GATE", "p1", LOGIC_P),
+        Device("MNLCN", NMOS, "m", "clkn", "nx", LOGIC_N),
+        Device("MNLC", NMOS, "m", "CLK", "ny", LOGIC_N),
+        Device("MNLE", NMOS, "ny", "en", "VSS", LOGIC_N),
+        Device("MPLG", PMOS, "p1", "GATE", "VDD", LOGIC_P),
+        Device("MPLCN", PMOS, "VDD", "clkn", "p1", LOGIC_P),
+        Device("MPLC", PMOS, "p1", "CLK", "m", LOGIC_P),
+        Device("MPLE", PMOS, "m", "en", "p1", LOGIC_P),
     )
 
     # latch output
     c.add(*pair("EN", "en", "m", LOGIC_N, LOGIC_P))
 
-    # nand of clock and enable
-    fingers = nand_fingers(drive)
-    # one series stack per finger, as drawn
-    for stack in range(fingers):
+    # NAND of clock and enable, one series stack per NMOS pair of fingers
+    for stack in range(NAND_STACKS):
         c.add(
             Device(f"MNNC{stack}", NMOS, f"nz{stack}", "CLK", "VSS", NAND_N),
             Device(f"MNNE{stack}", NMOS, "gclkn", "en", f"nz{stack}", NAND_N),
         )
     c.add(
-        Device("MPNC", PMOS, "gclkn", "CLK", "VDD", NAND_P * fingers, fingers),
-        Device("MPNE", PMOS, "gclkn", "en", "VDD", NAND_P * fingers, fingers),
+        Device("MPNC", PMOS, "gclkn", "CLK", "VDD", NAND_P * NAND_STACKS, NAND_STACKS),
+        Device("MPNE", PMOS, "gclkn", "en", "VDD", NAND_P * NAND_STACKS, NAND_STACKS),
     )
 
     # output stage

@@ -28,6 +28,7 @@ class Canvas:
     def __init__(self, name):
         self.name = name
         self.cell = gdstk.Cell(name)
+        self.stage = None
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))

@@ -33,8 +33,8 @@ def contact_column(half, x_center, y0, y1, count=None):
     return bottom, top
 
 
-def draw_frame(canvas, template, width, gaps=(), pmos_implant=True):
-    """Everything but the devices. gaps lists x centres where a gate crosses the middle tie."""
+def draw_frame(canvas, template, width, crossings=(), pmos_implant=True):
+    """Everything but the devices. crossings lists the x spans of poly that crosses the middle tie."""
     height = template.site.height
     row = template.site.row_height
     rail = template.rail.width / 2
@@ -63,40 +63,45 @@ def draw_frame(canvas, template, width, gaps=(), pmos_implant=True):
     canvas.pin("VDD", 0, row - rail, width, row + rail)
     canvas.pin("VSS", 0, height - rail, width, height + rail)
 
-    # tie strips, cut where a gate crosses the middle
+    # tie strips, the middle one cut where poly crosses
     for y in (0, row, height):
-        blocked = gaps if y == row else ()
-        _tie_strip(canvas, template, width, y, tie, blocked)
+        pieces = tie_pieces(template, width, crossings if y == row else ())
+        _tie_strip(canvas, template, width, y, tie, pieces, crossings if y == row else ())
 
 
-def _tie_strip(canvas, template, width, y, half_height, gaps):
-    gate = rule("Gat.a") / 2
-    keepout = gate + rule("Gat.d")
-    pieces = [(0.0, width)]
-    for x in sorted(gaps):
-        cut = []
-        for left, right in pieces:
-            if x + keepout <= left or x - keepout >= right:
-                cut.append((left, right))
-                continue
-            if x - keepout > left:
-                cut.append((left, x - keepout))
-            if x + keepout < right:
-                cut.append((x + keepout, right))
-        pieces = cut
+def tie_pieces(template, width, crossings):
+    """Spans of the middle tie strip left between crossing poly.
 
+    A piece too short for Act.d is dropped, so its two gaps merge; the end pieces must stay.
+    """
+    shortest = rule("Act.d") / template.tie.activ_height
+    cuts = sorted((snap(x0 - rule("Gat.d")), snap(x1 + rule("Gat.d"))) for x0, x1 in crossings)
+    pieces = []
+    left = 0.0
+    for x0, x1 in cuts:
+        if x0 > left + 1e-9:
+            pieces.append((left, x0))
+        left = max(left, x1)
+    if left < width - 1e-9:
+        pieces.append((left, width))
+    kept = [piece for piece in pieces if piece[1] - piece[0] >= shortest - 1e-9]
+    if not kept or kept[0][0] > 1e-9 or kept[-1][1] < width - 1e-9:
+        raise ValueError("the middle tie strip no longer reaches both cell edges")
+    return kept
+
+
+def _tie_strip(canvas, template, width, y, half_height, pieces, crossings):
     size = template.tie.cont_size
+    clearance = rule("Cnt.e")
     for left, right in pieces:
         canvas.rect("Activ", left, y - half_height, right, y + half_height)
         x = template.tie.cont_offset
         while x + size <= width + 1e-9:
             inside = x >= left + _edge(left, 0) - 1e-9 and x + size <= right - _edge(right, width) + 1e-9
-            clear = all(abs(x + size / 2 - gap) >= gate + rule("Cnt.f") + size / 2 - 1e-9 for gap in gaps)
+            clear = all(x >= x1 + clearance - 1e-9 or x + size <= x0 - clearance + 1e-9 for x0, x1 in crossings)
             if inside and clear:
                 canvas.rect("Cont", x, y - size / 2, x + size, y + size / 2)
             x += template.tie.cont_pitch
-
-
 def _edge(coordinate, cell_edge):
     # the strip runs on into the neighbour at a cell edge, so only a cut needs the enclosure
     return 0.0 if abs(coordinate - cell_edge) < 1e-9 else rule("Cnt.c")
