@@ -1,4 +1,4 @@
-"""GatPoly squares from each poly net's nearest contact to each of its gates."""
+"""GatPoly squares from each poly net's nearest driven contact to each of its gates."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,10 +10,13 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
 
 GRID_UM = 0.005
 BOUND = 25
 MAX_ROUNDS = 100
+MAX_PASSES = 100
 TOLERANCE = 1e-7
 
 
@@ -28,9 +31,11 @@ class Gate:
 
 
 @dataclass(frozen=True)
-class Piece:
+class Net:
     box: tuple
+    pieces: int
     contacts: int
+    jumpers: int
     gates: int
     worst: Gate
 
@@ -60,6 +65,13 @@ def _region(layout, cell, layer):
     return region if not region.is_empty() else None
 
 
+def _label_points(layout, cell):
+    index = layout.find_layer(*METAL1_TEXT)
+    if index is None:
+        return []
+    return [kdb.Point(text.x, text.y) for text in kdb.Texts(cell.begin_shapes_rec(index)).each()]
+
+
 def _read(path, cell_name):
     path = Path(path)
     if not path.is_file():
@@ -77,7 +89,8 @@ def _read(path, cell_name):
     regions = {layer: _region(layout, cell, layer) for layer in (ACTIV, GATPOLY, CONT, METAL1)}
     if all(region is None for region in regions.values()):
         raise PolySquaresError(f"{path}: {cell.name} has no Activ, GatPoly, Cont or Metal1")
-    return layout.dbu, cell.name, regions
+    regions[METAL1_PIN] = _region(layout, cell, METAL1_PIN)
+    return layout.dbu, cell.name, regions, _label_points(layout, cell)
 
 
 def _check_shapes(region, grid, what):
@@ -187,7 +200,7 @@ def _lines(order, cost, step, columns):
     return _Line(pair), _Line(pair[::-1])
 
 
-def _distance(mask, contact, cost):
+def _distance(mask, start, cost):
     rows, columns = mask.shape
     by_row = np.flatnonzero(mask)
     by_column = np.flatnonzero(mask.T)
@@ -199,7 +212,7 @@ def _distance(mask, contact, cost):
     up, down = _lines(by_column, cost, columns, columns)
 
     # Distances are kept in row order and gathered into column order for the steps along y
-    across = np.where(contact.ravel()[by_row], 0.0, np.inf)
+    across = start.ravel()[by_row]
     for _ in range(MAX_ROUNDS):
         before = across
         across = right.relax(across)
@@ -231,49 +244,169 @@ def _gate_squares(distance, labels, cost, gates):
     return squares[1:]
 
 
-# Pieces
+# Islands
+
+def _is_driver(island, diffusion, pins, labels):
+    metal = kdb.Region(island)
+    if not (metal & diffusion).is_empty():
+        return True
+    if pins is not None and not (metal & pins).is_empty():
+        return True
+    return any(island.inside(point) for point in labels)
+
+
+def _pads(pieces, islands, contacts, diffusion, pins, labels):
+    """Poly contacts of each piece as (island, region) pairs, and whether each island drives."""
+    pads = [[] for _ in pieces]
+    drivers = []
+    for island in islands:
+        under = contacts & kdb.Region(island)
+        if under.is_empty():
+            continue
+        number = len(drivers)
+        drivers.append(_is_driver(island, diffusion, pins, labels))
+        for index, piece in enumerate(pieces):
+            if not piece.bbox().overlaps(island.bbox()):
+                continue
+            region = under & kdb.Region(piece)
+            if not region.is_empty():
+                pads[index].append((number, region))
+    return pads, drivers
+
+
+def _nets(pads, drivers):
+    """Indices of the pieces that jumper islands join into one net."""
+    owner = list(range(len(pads)))
+
+    def root(index):
+        while owner[index] != index:
+            index = owner[index]
+        return index
+
+    first = {}
+    for index, piece_pads in enumerate(pads):
+        for island, _ in piece_pads:
+            if not drivers[island]:
+                owner[root(index)] = root(first.setdefault(island, index))
+    nets = {}
+    for index in range(len(pads)):
+        nets.setdefault(root(index), []).append(index)
+    return list(nets.values())
+
+
+# Nets
 
 def _um_box(box, dbu):
     return (round(box.left * dbu, 4), round(box.bottom * dbu, 4),
             round(box.right * dbu, 4), round(box.top * dbu, 4))
 
 
-def _piece(polygon, gates, contacts, grid, dbu):
-    piece = kdb.Region(polygon)
-    box = polygon.bbox()
-    where = _um_box(box, dbu)
-    gate_list = list((gates & piece).each())
-    if not gate_list:
+class _Part:
+    """One GatPoly piece of a net on its own raster."""
+
+    def __init__(self, polygon, gates, pads, drivers, grid):
+        self.box = polygon.bbox()
+        self.gates = gates
+        self.mask = _mask(kdb.Region(polygon), self.box, grid)
+        self.labels = np.zeros(self.mask.shape, dtype=np.int64)
+        for number, gate in enumerate(gates, start=1):
+            self.labels[_mask(kdb.Region(gate), self.box, grid)] = number
+
+        # Driven contacts and jumper pads, by island
+        self.driven = np.zeros(self.mask.shape, dtype=bool)
+        self.jumpers = {}
+        for island, region in pads:
+            pad = _mask(region, self.box, grid) & self.mask
+            if drivers[island]:
+                self.driven |= pad
+            else:
+                self.jumpers[island] = pad
+
+        contact = self.driven.copy()
+        for pad in self.jumpers.values():
+            contact |= pad
+        self.cost = _step_costs(self.mask, contact)
+        self.distance = np.full(self.mask.shape, np.inf)
+
+    def relax(self, values):
+        start = np.where(self.driven, 0.0, np.inf)
+        for island, pad in self.jumpers.items():
+            start[pad] = np.minimum(start[pad], values[island])
+        self.distance = _distance(self.mask, start, self.cost)
+
+    def squares(self):
+        return _gate_squares(self.distance, self.labels, self.cost, len(self.gates))
+
+
+def _settle(parts):
+    """Distances over the net, with each jumper island at the least distance of its pads."""
+    values = {island: np.inf for part in parts for island in part.jumpers}
+    pending = parts
+    for _ in range(MAX_PASSES):
+        for part in pending:
+            part.relax(values)
+
+        # Give every pad of a jumper island the least distance among them. The Metal1 between
+        # them costs nothing here, since the extraction gives Metal1 its own resistors.
+        changed = set()
+        for part in parts:
+            for island, pad in part.jumpers.items():
+                reached = part.distance[pad].min()
+                if reached < values[island] - TOLERANCE:
+                    values[island] = reached
+                    changed.add(island)
+        if not changed:
+            return
+        pending = [part for part in parts if changed & part.jumpers.keys()]
+    raise PolySquaresError(f"jumpers did not settle in {MAX_PASSES} passes")
+
+
+def _net(pieces, pads, drivers, gates, grid, dbu):
+    gate_lists = [list((gates & kdb.Region(piece)).each()) for piece in pieces]
+    total = sum(len(gate_list) for gate_list in gate_lists)
+    if not total:
         return None
-    contact = contacts & piece
-    if contact.is_empty():
-        raise PolySquaresError(f"GatPoly at {where} has {len(gate_list)} gates and no contact")
+    box = kdb.Box()
+    for piece in pieces:
+        box += piece.bbox()
+    where = _um_box(box, dbu)
+    driven = [region for piece_pads in pads for island, region in piece_pads if drivers[island]]
+    if not driven:
+        raise PolySquaresError(f"GatPoly net at {where} has {total} gates and no driven contact")
 
-    mask = _mask(piece, box, grid)
-    contact_mask = _mask(contact, box, grid) & mask
-    labels = np.zeros(mask.shape, dtype=np.int64)
-    for number, gate in enumerate(gate_list, start=1):
-        labels[_mask(kdb.Region(gate), box, grid)] = number
-    cost = _step_costs(mask, contact_mask)
-    distance = _distance(mask, contact_mask, cost)
-    squares = _gate_squares(distance, labels, cost, len(gate_list))
+    parts = [_Part(piece, gate_list, piece_pads, drivers, grid)
+             for piece, gate_list, piece_pads in zip(pieces, gate_lists, pads)]
+    _settle(parts)
 
-    if not np.all(np.isfinite(squares)):
-        lost = gate_list[int(np.argmax(~np.isfinite(squares)))]
-        raise PolySquaresError(f"gate at {_um_box(lost.bbox(), dbu)} is not reached from any contact")
-    worst = int(np.argmax(squares))
-    return Piece(
+    worst = None
+    for part in parts:
+        squares = part.squares()
+        if not np.all(np.isfinite(squares)):
+            lost = part.gates[int(np.argmax(~np.isfinite(squares)))]
+            raise PolySquaresError(
+                f"gate at {_um_box(lost.bbox(), dbu)} is not reached from any driven contact")
+        for gate, value in zip(part.gates, squares):
+            if worst is None or value > worst.squares:
+                worst = Gate(squares=float(value), box=_um_box(gate.bbox(), dbu))
+    return Net(
         box=where,
-        contacts=contact.count(),
-        gates=len(gate_list),
-        worst=Gate(squares=float(squares[worst]), box=_um_box(gate_list[worst].bbox(), dbu)),
+        pieces=len(pieces),
+        contacts=sum(region.count() for region in driven),
+        jumpers=len({island for part in parts for island in part.jumpers}),
+        gates=total,
+        worst=worst,
     )
 
 
 def count(path, cell=None):
-    """Worst gate of every GatPoly piece that has gates, in squares from its nearest contact."""
-    dbu, name, regions = _read(path, cell)
-    poly, activ = regions[GATPOLY], regions[ACTIV]
+    """Worst gate of every GatPoly net that has gates, in squares from its nearest driven contact.
+
+    A Metal1 island drives when it holds a diffusion contact, overlaps a pin shape or holds a pin
+    label, and its poly contacts are the driven contacts. Any other island with poly contacts is a
+    jumper, and a net is the GatPoly pieces that jumpers join.
+    """
+    dbu, name, regions, labels = _read(path, cell)
+    poly, activ, cont = regions[GATPOLY], regions[ACTIV], regions[CONT]
     if poly is None or activ is None:
         return []
     gates = (poly & activ).merged()
@@ -286,24 +419,30 @@ def count(path, cell=None):
     grid = round(GRID_UM / dbu)
     if abs(grid * dbu - GRID_UM) > 1e-9:
         raise PolySquaresError(f"{name}: database unit {dbu} does not divide the grid")
-    for region, label in ((poly, "GatPoly"), (activ, "Activ"), (regions[CONT], "Cont")):
+    for region, label in ((poly, "GatPoly"), (activ, "Activ"), (cont, "Cont")):
         _check_shapes(region, grid, f"{name} {label}")
 
-    contacts = (regions[CONT] & regions[METAL1] & poly) - activ
-    pieces = []
-    for polygon in poly.merged(True, 0).each():
-        piece = _piece(polygon, gates, contacts, grid, dbu)
-        if piece is not None:
-            pieces.append(piece)
-    return pieces
+    contacts = (cont & regions[METAL1] & poly) - activ
+    diffusion = (cont & activ) - poly
+    pieces = list(poly.merged(True, 0).each())
+    islands = list(regions[METAL1].merged(True, 0).each())
+    pads, drivers = _pads(pieces, islands, contacts, diffusion, regions[METAL1_PIN], labels)
+
+    nets = []
+    for members in _nets(pads, drivers):
+        net = _net([pieces[index] for index in members], [pads[index] for index in members],
+                   drivers, gates, grid, dbu)
+        if net is not None:
+            nets.append(net)
+    return nets
 
 
 def check(path, bound=BOUND, cell=None):
-    """Pieces of the cell, raising when any gate is more than bound squares from its contact."""
-    pieces = count(path, cell)
-    over = [piece for piece in pieces if piece.worst.squares > bound + TOLERANCE]
+    """Nets of the cell, raising when any gate is more than bound squares from a driven contact."""
+    nets = count(path, cell)
+    over = [net for net in nets if net.worst.squares > bound + TOLERANCE]
     if over:
-        lines = [f"gate at {piece.worst.box} is {piece.worst.squares:.2f} squares from its nearest contact"
-                 for piece in over]
+        lines = [f"gate at {net.worst.box} is {net.worst.squares:.2f} squares "
+                 "from its nearest driven contact" for net in over]
         raise PolySquaresError(f"{path}: more than {bound} squares of GatPoly\n" + "\n".join(lines))
-    return pieces
+    return nets
