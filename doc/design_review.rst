@@ -3,8 +3,11 @@ Design review
 
 Rows R1 to R12 are the findings of Design review of the Ixfold plan, each
 with a case that fails, and the plan was changed before any design work. Row
-C1 came from a second reading of the changed plan and the specification. For
-each row we give the fix and the test or run of this project that covers it.
+C1 came from a second reading of the changed plan and the specification. Rows
+C2 to C6 came from the review of the change after the first clock gate, which
+put logic in both halves, set sizes by edge balance and bounded each cell's
+area by its kit composite. For each row we give the fix and the test or run of
+this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,9 @@ each row we give the fix and the test or run of this project that covers it.
        the other, and the one net that crosses the middle (the output stage's
        gate) crosses on GatPoly through a gap in the middle tie strip. The
        stock power grid is kept.
-     - ``tests/test_layout.py::test_no_metal2_or_above``. The routed block's
-       LVS is not yet covered and waits for the central block.
+     - ``tests/test_layout.py::test_no_metal2_or_above`` and
+       ``test_only_poly_crosses_the_middle``. The routed block's LVS is not yet
+       covered and waits for the central block.
    * - R2
      - high
      - The central configuration compared the committed Liberty and Verilog of
@@ -118,9 +122,10 @@ each row we give the fix and the test or run of this project that covers it.
      - The whole output stage goes in one half and the logic in the other. The
        estimate is 15 sites (54.4 um²) for ixf_icg_8 and 20 sites (72.6 um²)
        for ixf_icg_16.
-     - The central run of ``signoff run signoff/central.toml`` gives
-       ixf_icg_8 17 sites (61.69 um²), two sites over the estimate. The
-       comparison with the kit waits for the study.
+     - The goal ``ixf_icg_8.area_um2`` in ``signoff run signoff/central.toml``
+       passes at 14 sites (50.80 um²) since the redesign of row C2 onwards.
+       reports/compare.md gives the same area for sg13g2_lgcp_1 with
+       sg13g2_buf_8.
    * - R11
      - medium
      - signoff copies the project with what it has built and runs a fault's
@@ -159,3 +164,55 @@ each row we give the fix and the test or run of this project that covers it.
      - Not yet covered. The rule is part of the trial criteria in
        doc/characterisation.rst, and the case is listed in signoff/pending
        until the characteriser is built.
+   * - C2
+     - medium
+     - The extraction gives GatPoly no resistance, so a long poly run between
+       a driver and its gates shows in no bench, Liberty or arc check. The
+       first ixf_icg_8 fed its output gates through about 58 squares (about
+       410 ohm into 23 fF).
+     - Every gate is reached through at most 25 squares of GatPoly from its
+       net's nearest driven contact. The output bar is as wide as the channel
+       and fed on Metal1 from the NAND in the same half, and the two columns
+       that cross the middle are widened off the Activ. Only contacts whose
+       Metal1 reaches a diffusion contact or a pin count as driven. A
+       ``tool:`` row in signoff/pending names the test that stands in.
+     - ``tests/test_polysquares.py``: cases at 25 and 26 squares, jumpers
+       that carry no signal of their own, and every cell that the package
+       builds. The clock gates' CLK net is at 50.35 squares, because its
+       driven contacts sit at the outer edge of the logic half and the NAND's
+       two clock fingers are joined by a jumper. That case is an expected
+       failure and stands in signoff/pending as ``layout:icg-clk-squares``.
+   * - C3
+     - medium
+     - The first area bounds used kit latches that also drive Q_N and the
+       larger mux2_2, so they allowed a site or two more than the smallest
+       kit cell of the same function.
+     - The locked bounds use sg13g2_dllrq_1, sg13g2_dlhrq_1 and
+       sg13g2_mux2_1. We copy the lock as it is.
+     - The goals and lock checks of ``signoff run signoff/central.toml``.
+       ixf_dlh_4 and ixf_ckmux2_8 are not built yet and their goals stand in
+       signoff/pending.
+   * - C4
+     - medium
+     - With the taller output fingers, a tap-split p+ tie column's implant
+       comes within pSD.b of its neighbours, and the hole around an n+ column
+       leaves slivers under pSD.a.
+     - One pSD stripe for a p+ column, a full-height cut for an n+ column.
+       pSD.a, pSD.b, pSD.c1 and pSD.d1 are in the rule table.
+     - Not yet covered. The tap-split style is refused as not built yet and
+       stands in signoff/pending.
+   * - C5
+     - low
+     - An AOI22 clock mux puts one data PMOS at the supply and the other at the
+       output, so its two data paths cannot match.
+     - Two tri-state inverters into one node, then the output inverter.
+     - Not yet covered. Waits for ixf_ckmux2_8 and its edge bench.
+   * - C6
+     - low
+     - An ideal clock source hides the larger load that our clock pin puts on
+       the clock tree.
+     - In the study both our cell and the kit composite take CLK through the
+       same sg13g2_buf_2, and the clock pin capacitance stands beside the
+       delays.
+     - reports/compare.md, made by ``ixfold compare``. Our CLK pin is 9.1 fF
+       against 5.2 fF for sg13g2_lgcp_1, and signoff/pending lists that miss.

@@ -28,9 +28,24 @@ All cells use 1.2 V sg13_lv devices and have VDD and VSS besides the pins below.
 | ixf_dlhr_4 | D, GATE, RESET_B, Q | D latch, transparent while GATE is high, asynchronous active-low reset |
 | ixf_ckmux2_4 | A0, A1, S, X | clock mux at drive 4 |
 
+## The clock gate
+
+ixf_icg_8 is 14 sites wide (50.80 um²), the same area as sg13g2_lgcp_1 followed by sg13g2_buf_8. The lower half holds the output inverter (8 fingers of 0.74 um NMOS and 1.12 um PMOS, drain-inner) and, sharing its last source strip, the NAND of CLK and the latched enable. The upper half holds the latch, the clock inverter and the enable inverter. CLK and en reach the NAND on two gate columns that run straight through a gap in the middle tie strip, so no Metal1 crosses a rail and the cell has nothing above Metal1.
+
+The NAND's fingers are 0.70 um (NMOS) and 0.68 um (PMOS), chosen so that the rising and falling delays from CLK match. The edge bench (`edges_ixf_icg_8`, 160 fF, 100 ps input ramp) gives these figures after extraction, from `signoff sim signoff/central.toml edges_ixf_icg_8` at commit 0d86774:
+
+| corner | rise (ps) | fall (ps) | skew (ps) | limit (ps) |
+|---|---|---|---|---|
+| typ | 195.8 | 198.8 | 3.1 | 15 |
+| slow | 295.7 | 290.6 | 5.2 | 15 |
+
+reports/compare.md sets our cell beside the kit composite, both driven through sg13g2_buf_2. Our cell is faster on both edges at both corners and draws less energy per cycle, but its CLK pin is 9.1 fF against 5.2 fF.
+
+The same generator draws ixf_icg_4 in 10 sites (its bound is 11) and ixf_icg_16 in 23 sites (its bound is 20). Both reuse the drive-8 NAND, and neither is in a sign-off configuration yet.
+
 ## Status
 
-Built so far are ixf_tap_dh and ixf_icg_8, each with its layout, CDL, LEF and a plain Verilog model without delays. There is no Liberty yet, and the other cells, the characterisation, the benches, the routed block, the planted faults and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
+Built so far are ixf_tap_dh and ixf_icg_8, each with its layout, CDL, LEF and a plain Verilog model without delays, the edge bench and `ixfold compare`. There is no Liberty yet, and the other cells, the characterisation, the glitch and fmax benches, the routed block, the planted faults and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
 
 ## Set-up
 
@@ -62,6 +77,7 @@ From the command line:
 |---|---|
 | `ixfold cell icg --drive 8 --style drain-inner --out build/` | one clock gate and its views |
 | `ixfold cell tap` | the double-height tie cell |
+| `ixfold compare` | ixf_icg_8 beside sg13g2_lgcp_1 with sg13g2_buf_8 after extraction, written to reports/compare.md |
 | `make views` | rebuilds the cells and copies their CDL, LEF and Verilog into views/ |
 | `make template` | reads the kit again and regenerates the template table |
 | `make clean` | removes build/ |
