@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 from .. import spice
-from . import edges
+from . import edges, fmax, glitch
 
-BENCHES = {"edges": edges.measure}
+BENCHES = {"edges": edges.measure, "fmax": fmax.measure, "glitch": glitch.measure}
 
 
 def _signoff_vdd():
