@@ -74,7 +74,7 @@ def test_crossings_sit_in_tie_gaps(template):
     for drive in (4, 8, 16):
         cell = icg(template, drive=drive).canvas.cell
         crossings = _crossings(cell, template)
-        assert len(crossings) == 2
+        assert len(crossings) == 3
         for x0, x1 in crossings:
             for (t0, _), (t1, _) in _middle_ties(cell, template):
                 assert x1 + rule("Gat.d") <= t0 + 1e-9 or t1 + rule("Gat.d") <= x0 + 1e-9

@@ -405,14 +405,7 @@ def test_passes_are_limited(tmp_path, monkeypatch):
 
 # Built cells
 
-# The clock gate's CLK reaches the NAND's far clock finger through about 50 squares: its
-# driven contacts sit at the outer edge of the logic half, and the two clock fingers are
-# joined by a jumper under the NAND. This stays a listed miss (signoff/pending,
-# layout:icg-clk-squares) until the logic half is redrawn.
-CLK_MISS = pytest.mark.xfail(strict=True, raises=PolySquaresError, reason="listed miss layout:icg-clk-squares")
-
-CELLS = [pytest.param("icg", drive, style, marks=CLK_MISS)
-         for drive in (4, 8, 16) for style in ("drain-inner", "finger")]
+CELLS = [("icg", drive, style) for drive in (4, 8, 16) for style in ("drain-inner", "finger")]
 CELLS.append(("tap", None, None))
 
 

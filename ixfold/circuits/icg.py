@@ -9,12 +9,12 @@ UNIT_N = 0.74
 UNIT_P = 1.12
 
 # latch, clock and enable inverters in the logic half
-LOGIC_N = 0.41
+LOGIC_N = 0.45
 LOGIC_P = 0.62
 
-# NAND fingers; its NMOS height is what the band leaves above the clock strap below it
-NAND_N = 0.70
-NAND_P = 0.68
+# NAND fingers, NMOS as tall as the output's
+NAND_N = 0.74
+NAND_P = 0.72
 NAND_STACKS = 2
 
 

@@ -1,14 +1,15 @@
 """Clock gate layout: output stage and NAND in the lower half, latch and inverters in the upper half.
 
-CLK and en reach the NAND on two gate columns that run through a gap in the middle tie:
-CLK on the latch's clock column, en on the column of the NAND's first enable finger.
+CLK and en reach the NAND on gate columns that run through gaps in the middle tie. CLK comes
+down both clock fingers from the CLK pin, which runs beside the middle rail in the upper half;
+en comes down the NAND's first enable finger, which is also the latch's enable column.
 """
 
 import math
 
 from ..circuits import icg as icg_circuit
 from ..rules import rule
-from .canvas import Canvas, Half, snap
+from .canvas import GRID, Canvas, Half, snap
 from .frame import contact_column, draw_frame
 from .row import STRAP, LogicRow, Placer, strip_widths
 from .stage import draw_stage
@@ -19,6 +20,9 @@ def draw(circuit, template):
     inner, outer = strip_widths()
     reach = rule("Cnt.f") + rule("Cnt.a") / 2
     size = rule("Cnt.a")
+    poly = rule("Cnt.d")
+    away = rule("Gat.d")
+    extension = rule("Gat.c")
     height = template.site.height
     row_height = template.site.row_height
     margin = snap(max(rule("Act.b") / 2, rule("pSD.c") - template.psd.overhang))
@@ -26,36 +30,26 @@ def draw(circuit, template):
     canvas = Canvas(circuit.name)
     lower = Half(canvas, height, upper=False)
     upper = Half(canvas, height, upper=True)
-    logic = LogicRow(upper, template, icg_circuit.LOGIC_P)
-    if abs(logic.width_n - icg_circuit.LOGIC_N) > 1e-9:
-        raise ValueError(f"logic NMOS band is {logic.width_n} um, the circuit asks for {icg_circuit.LOGIC_N}")
+    logic = LogicRow(upper, template, icg_circuit.LOGIC_N, icg_circuit.LOGIC_P)
 
-    # lower bands: NAND NMOS sits over the clock strap that joins its outer fingers
-    under = snap(template.rail.width / 2 + rule("M1.e"))
+    # lower bands, NAND and output NMOS alike
     n_top = snap(template.nwell.bottom - rule("NW.d"))
-    n_bottom = snap(under + size + rule("Cnt.e"))
+    n_bottom = snap(n_top - icg_circuit.NAND_N)
     p_top = snap(template.psd.pmos_top - rule("pSD.i"))
-    if abs(n_top - n_bottom - icg_circuit.NAND_N) > 1e-9:
-        raise ValueError(f"NAND NMOS band is {n_top - n_bottom:.3f} um, the circuit asks for {icg_circuit.NAND_N}")
     nand_p_bottom = snap(p_top - icg_circuit.NAND_P)
+    if n_bottom < template.tie.psd_height / 2 + rule("pSD.j") - 1e-9:
+        raise ValueError(f"NAND NMOS of {icg_circuit.NAND_N} um runs into the tie implant")
 
-    # widths left of the clock column in the logic half: clock inverter, gap, latch up to s2
-    # s2 holds its m contact clear of the clkn pad on the column left of it
-    wide_s2 = snap(max(reach + rule("M1.a") / 2 + rule("M1.b") + size / 2 + rule("M1.c1") - gate / 2, inner))
-    logic_left = snap(2 * outer + gate + rule("Act.b") + outer + gate + inner + gate + wide_s2)
+    # logic half left of the clock column: clock inverter, gap, latch up to s2
+    logic_left = snap(2 * outer + gate + rule("Act.b") + outer + gate + inner + gate + _wide_s2())
 
-    # output stage and the strip it shares with the NAND
+    # output stage; in drain-inner its last source strip is the NAND's first, and the
+    # output's taller PMOS fingers stop Gat.d short of the NAND's
     device_n, device_p = circuit.device("MNOUT"), circuit.device("MPOUT")
     shared = circuit.style == "drain-inner"
-    # clock pads under the NAND sit toward the enable fingers, as far as Gat.b allows
-    pad_offset = snap(gate / 2 + inner - rule("Gat.b") - size / 2 - rule("Cnt.d"))
-    end_contact = snap(size / 2 + rule("M1.c1") + rule("M1.b") + rule("M1.a") / 2 - pad_offset - gate / 2)
-    nand_strip = snap(end_contact + size / 2 + rule("Cnt.c"))
-
-    # the shared strip ends the output's taller fingers Gat.d short of the NAND's
-    last = snap(reach + size / 2 + rule("Cnt.c") + rule("Gat.d")) if shared else None
+    last = snap(reach + size / 2 + rule("Cnt.c") + away) if shared else None
     stage_width = _stage_width(device_n.fingers, last)
-    gap = 0.0 if shared else snap(rule("Act.b") + nand_strip)
+    gap = 0.0 if shared else snap(rule("Act.b") + outer)
     left = snap(max(margin, margin + logic_left - stage_width - gap))
     stage = draw_stage(lower, template, device_n, device_p, circuit.style, left, (n_bottom, n_top),
                        (p_top - device_p.finger_width, p_top), "GCLK", last=last, trim=shared)
@@ -66,15 +60,13 @@ def draw(circuit, template):
         if len(name) == 1:
             nand.column(name)
         else:
-            nand.strip(name, nand_strip if name == "end" else inner)
+            nand.strip(name, outer if name == "end" else inner)
     nand_left = stage.strips[-1][0] if shared else snap(stage.right + rule("Act.b"))
     lower.rect("Activ", nand_left, n_bottom, nand["end"][1], n_top)
     lower.rect("Activ", nand_left, nand_p_bottom, nand["end"][1], p_top)
     if not shared:
-        side = snap(nand["a"][0] - end_contact)
-        _rails(lower, template, side, (n_bottom, n_top), (nand_p_bottom, p_top))
-    end = snap(nand["d"][1] + end_contact)
-    _rails(lower, template, end, (n_bottom, n_top), (nand_p_bottom, p_top))
+        _rails(lower, template, snap(nand["a"][0] - reach), (n_bottom, n_top), (nand_p_bottom, p_top))
+    _rails(lower, template, snap(nand["d"][1] + reach), (n_bottom, n_top), (nand_p_bottom, p_top))
 
     # NAND straps onto the gate wire, and VDD between the enable fingers
     wire = stage.wire
@@ -92,41 +84,40 @@ def draw(circuit, template):
     lower.rect("Metal1", stage.pad - size / 2, wire[0], nand.center("cd") + metal, wire[1])
 
     # enable fingers joined across the channel
-    lower.rect("GatPoly", nand["b"][0], snap(n_top + rule("Gat.d")), nand["c"][1], snap(nand_p_bottom - rule("Gat.d")))
+    lower.rect("GatPoly", nand["b"][0], snap(n_top + away), nand["c"][1], snap(nand_p_bottom - away))
 
-    # clock fingers joined on Metal1 under the NMOS band
-    pads = (snap(nand.center("a") + pad_offset), snap(nand.center("d") - pad_offset))
-    for x in pads:
-        _poly_pad(lower, x, under)
-    lower.rect("Metal1", pads[0] - size / 2 - cap, under, pads[1] + size / 2 + cap, under + size)
+    # logic half, anchored on the crossing columns
+    a, b, d = nand["a"], nand["b"], nand["d"]
+    upper_right = _logic(upper, logic, a, b, d)
 
-    # logic half, anchored on the two crossing columns
-    a, b = nand["a"], nand["b"]
-    upper_right = _logic(upper, logic, template, a, b, wide_s2)
+    # gate columns; a and b run on to the far end of the logic half, d up to its pad there
+    foot = snap(n_bottom - extension)
+    far = snap(height - (logic.n_bottom - extension))
+    pad_top = snap(height - (logic.middle - poly))
+    lower.rect("GatPoly", a[0], foot, a[1], far)
+    lower.rect("GatPoly", b[0], foot, b[1], far)
+    lower.rect("GatPoly", nand["c"][0], foot, nand["c"][1], p_top + extension)
+    lower.rect("GatPoly", d[0], foot, d[1], pad_top)
 
-    # gate columns in the lower half; a and b run on through the middle
-    extension = rule("Gat.c")
-    top_of_b = snap(height - (logic.n_bottom - extension))
-    top_of_a = snap(height - logic.lane[0])
-    pad_bottom = snap(under - rule("Cnt.d"))
-    lower.rect("GatPoly", a[0], pad_bottom, a[1], top_of_a)
-    lower.rect("GatPoly", b[0], n_bottom - extension, b[1], top_of_b)
-    lower.rect("GatPoly", nand["c"][0], n_bottom - extension, nand["c"][1], p_top + extension)
-    lower.rect("GatPoly", nand["d"][0], pad_bottom, nand["d"][1], p_top + extension)
-
-    # crossing columns widened off the Activ, in both channels and through the middle
-    crossing = snap(size + 2 * rule("Cnt.d"))
-    away = rule("Gat.d")
+    # crossings widened off the Activ; d stays narrow through the tie so its last piece keeps Act.d
+    crossing = snap(size + 2 * poly)
+    tie = template.tie.activ_height / 2
+    low, high = snap(p_top + away), snap(height - logic.p_top - away)
     crossings = []
-    # b starts at the top of its enable pad
-    channel = {a: logic.n_top + away, b: logic.track(1) + size + rule("Cnt.d")}
-    for span in (a, b):
+    for span in (a, b, d):
         center = snap((span[0] + span[1]) / 2)
         x0, x1 = snap(center - crossing / 2), snap(center + crossing / 2)
-        lower.rect("GatPoly", x0, p_top + away, x1, height - logic.p_top - away)
-        upper.rect("GatPoly", x0, channel[span], x1, logic.p_bottom - away)
-        crossings.append((x0, x1))
-    lower.rect("GatPoly", a[0], n_top + away, snap(b[0] - rule("Gat.b")), nand_p_bottom - away)
+        if span is d:
+            lower.rect("GatPoly", x0, low, x1, snap(row_height - tie - away))
+            lower.rect("GatPoly", x0, snap(row_height + tie + away), x1, pad_top)
+            crossings.append(span)
+        else:
+            lower.rect("GatPoly", x0, low, x1, high)
+            crossings.append((x0, x1))
+
+    # clock fingers widened in the lower channel, toward the strips that carry no poly
+    lower.rect("GatPoly", a[0], snap(n_top + away), snap(b[0] - rule("Gat.b")), snap(nand_p_bottom - away))
+    lower.rect("GatPoly", d[0], snap(n_top + away), snap(d[1] + crossing - gate), snap(nand_p_bottom - away))
 
     # boundary on the site grid
     right = max(nand["end"][1], upper_right) + margin
@@ -152,22 +143,20 @@ def _rails(half, template, x, n_band, p_band):
     half.rect("Metal1", x - metal, bottom - cap, x + metal, template.site.row_height)
 
 
-def _poly_pad(half, x, y):
-    size = rule("Cnt.a")
-    poly = rule("Cnt.d")
-    half.rect("GatPoly", x - size / 2 - poly, y - poly, x + size / 2 + poly, y + size + poly)
-    half.rect("Cont", x - size / 2, y, x + size / 2, y + size)
-
-
-def _logic(half, row, template, a, b, wide_s2):
+def _logic(half, row, a, b, d):
     """Latch, clock inverter and enable inverter; returns the right edge of their Activ."""
     gate = rule("Gat.a")
     inner, outer = strip_widths()
     reach = rule("Cnt.f") + rule("Cnt.a") / 2
+    size = rule("Cnt.a")
+    poly = rule("Cnt.d")
+    metal = rule("M1.a") / 2
     cap = rule("M1.c1")
+    pad_reach = size / 2 + cap
+    clear = snap(metal + rule("M1.b") + pad_reach)
 
     # left of the clock column: clock inverter, latch columns GATE and clkn
-    place = Placer(a[0] - wide_s2 - gate - inner - gate - outer - rule("Act.b") - 2 * outer - gate)
+    place = Placer(a[0] - _wide_s2() - gate - inner - gate - outer - rule("Act.b") - 2 * outer - gate)
     place.strip("clkn", outer)
     place.column("ck")
     place.strip("ck_rail", outer)
@@ -176,30 +165,26 @@ def _logic(half, row, template, a, b, wide_s2):
     place.column("x1")
     place.strip("s1", inner)
     place.column("x2")
-    place.strip("s2", wide_s2)
+    place.strip("s2", a[0] - place.x)
 
-    # right of the enable column: latch end, enable inverter
+    # right of the enable column: latch end, enable inverter with VDD on the far side; the
+    # inverter keeps the m pad, which hangs left of its en strap, Gat.b from b's en pad
     right = Placer(b[1])
     right.strip("s4", outer)
-    right.skip(rule("Act.b"))
-    right.strip("en_rail", outer)
-    right.column("m_in")
+    rise = row.track(2) - row.track(1) - size - 2 * poly
+    beside = math.sqrt(max(rule("Gat.b") ** 2 - rise ** 2, 0))
+    m_pad_left = (b[0] + b[1]) / 2 + size / 2 + poly + beside
+    en_left = m_pad_left + size + poly + metal + rule("M1.b") - (outer - reach)
+    right.skip(max(rule("Act.b"), math.ceil((en_left - right.x) / GRID - 1e-9) * GRID))
     right.strip("en", outer)
+    right.column("m_in")
+    right.strip("en_rail", outer)
 
     # active
     for band in ("n", "p"):
         row.active(band, place["clkn"][0], place["ck_rail"][1])
         row.active(band, place["s0"][0], right["s4"][1])
-        row.active(band, right["en_rail"][0], right["en"][1])
-
-    # columns; the clock column a and enable column b are drawn with the lower half
-    row.column(place.center("ck"), lane=True)
-    row.column(place.center("x1"))
-    row.column(place.center("x2"))
-    row.column(right.center("m_in"))
-    a_center = snap((a[0] + a[1]) / 2)
-    b_center = snap((b[0] + b[1]) / 2)
-    row.lane_bar(place.center("ck"), a_center)
+        row.active(band, right["en"][0], right["en_rail"][1])
 
     # contact centres
     x = {
@@ -211,9 +196,30 @@ def _logic(half, row, template, a, b, wide_s2):
         "s2n": snap(place["s2"][1] - reach),
         "s3": snap((a[1] + b[0]) / 2),
         "s4": snap(right["s4"][0] + reach),
-        "en_rail": snap(right["en_rail"][1] - reach),
-        "en": snap(right["en"][0] + reach),
+        "en": snap(right["en"][1] - reach),
+        "en_rail": snap(right["en_rail"][0] + reach),
     }
+    centers = {name: place.center(name) for name in ("ck", "x1", "x2")}
+    centers["m_in"] = right.center("m_in")
+    a_center = snap((a[0] + a[1]) / 2)
+    b_center = snap((b[0] + b[1]) / 2)
+    d_center = snap((d[0] + d[1]) / 2)
+
+    # columns; a, b and d are drawn with the lower half
+    middle_top = snap(row.middle + size + poly)
+    row.column(centers["ck"], top=middle_top)
+    row.column(centers["x1"])
+    row.column(centers["x2"])
+    row.column(centers["m_in"])
+
+    # columns widened in the channel where nothing sits beside them; b only toward a, since
+    # the m pad lies close on its other side
+    crossing = snap(size + 2 * poly)
+    for center in (centers["ck"], a_center):
+        half.rect("GatPoly", center - crossing / 2, row.n_top + rule("Gat.d"),
+                  center + crossing / 2, row.p_bottom - rule("Gat.d"))
+    half.rect("GatPoly", a_center + crossing / 2 + rule("Gat.b"), row.track(1) + size + poly,
+              b[1], row.p_bottom - rule("Gat.d"))
 
     # supplies
     for name in ("ck_rail", "en_rail"):
@@ -226,13 +232,13 @@ def _logic(half, row, template, a, b, wide_s2):
     # clkn from the clock inverter to the latch
     row.strap("n", x["clkn"], 3)
     row.strap("p", x["clkn"], 1)
-    row.pad(place.center("x2"), 1)
-    row.wire(1, (x["clkn"], STRAP), place.center("x2"))
+    row.pad(centers["x2"], 1)
+    row.wire(1, (x["clkn"], STRAP), centers["x2"])
 
     # GATE pin, clear of the clkn strap
     start = snap(x["clkn"] + rule("M1.a") + rule("M1.b"))
-    row.pad(place.center("x1"), 2)
-    row.wire(2, (start, STRAP), place.center("x1"), pin="GATE")
+    row.pad(centers["x1"], 2)
+    row.wire(2, (start, STRAP), centers["x1"], pin="GATE")
 
     # p1: under the channel's top track, then over the PMOS band past the m strip
     row.strap("p", x["s0"], 3)
@@ -241,12 +247,15 @@ def _logic(half, row, template, a, b, wide_s2):
     row.wire(3, (x["s0"], STRAP), (x["s2p"], STRAP))
     row.wire("over", (x["s2p"], STRAP), (x["s4"], STRAP))
 
-    # m to the enable inverter, whose pad sits left of its input to clear the en strap
-    m_pad = snap(x["en"] - rule("M1.a") / 2 - rule("M1.b") - rule("Cnt.a") / 2 - cap)
+    # m to the enable inverter; its pad sits left of the en strap and reaches m_in on a
+    # poly stub, with its Metal1 capped above and below so the wire can end flush
+    m_pad = snap(x["en"] - metal - rule("M1.b") - size / 2)
     row.strap("n", x["s2n"], 2)
     row.strap("p", x["s3"], 2)
-    row.pad(m_pad, 2, column=right.center("m_in"))
-    row.wire(2, (x["s2n"], STRAP), m_pad)
+    row.pad(m_pad, 2, column=centers["m_in"])
+    y = row.track(2)
+    half.rect("Metal1", m_pad - size / 2, y - cap, m_pad + size / 2, y + size + cap)
+    row.wire(2, (x["s2n"], STRAP), (m_pad, STRAP))
 
     # en to the enable column b
     row.strap("n", x["en"], 3)
@@ -254,12 +263,22 @@ def _logic(half, row, template, a, b, wide_s2):
     row.pad(b_center, 1)
     row.wire(1, b_center, (x["en"], STRAP))
 
-    # CLK pin over the lane, between the VSS straps of s0 and s4
-    size = rule("Cnt.a")
-    first = snap(x["s0"] + rule("M1.a") / 2 + rule("M1.b") + size / 2 + cap)
-    last = snap(x["s4"] - rule("M1.a") / 2 - rule("M1.b") - size / 2 - cap)
-    y = row.track("under")
-    for contact in (first, snap(a_center + rule("Gat.a") / 2 - rule("Cnt.d") - size / 2)):
-        half.rect("Cont", contact - size / 2, y, contact + size / 2, y + size)
-    row.wire("under", first, last, pin="CLK")
-    return right["en"][1]
+    # CLK beside the middle rail: the pin reaches the clock column a and, on a stub clear of
+    # the en_rail strap, the clock finger d; a poly bridge passes under the VDD straps of s1
+    # and the clock inverter to reach its input
+    d_pad = snap(x["en_rail"] - clear)
+    row.pad(a_center, "middle")
+    row.pad(d_pad, "middle", column=d_center)
+    bridge = snap(x["s1"] + clear)
+    row.bridge(bridge, bridge)
+    row.wire("middle", bridge, d_pad, pin="CLK")
+    half.rect("GatPoly", centers["ck"] - gate / 2, row.middle - poly, bridge, row.middle + size + poly)
+    return right["en_rail"][1]
+
+
+def _wide_s2():
+    """Latch strip s2, wide enough to hold its m contact clear of the clkn pad beside it."""
+    inner, _ = strip_widths()
+    reach = rule("Cnt.f") + rule("Cnt.a") / 2
+    pad = rule("Cnt.a") / 2 + rule("M1.c1")
+    return snap(max(reach + rule("M1.a") / 2 + rule("M1.b") + pad - rule("Gat.a") / 2, inner))

@@ -1,4 +1,4 @@
-"""Logic half: a poly lane under the NMOS band, channel tracks, a track over the PMOS band."""
+"""Logic half: NMOS band, channel tracks, PMOS band, and tracks over it and beside the middle rail."""
 
 from ..rules import rule
 from .canvas import snap
@@ -42,45 +42,44 @@ class Placer:
 class LogicRow:
     """Vertical plan of the logic half, in that half's own coordinates.
 
-    The lane runs under the NMOS band, between the rail's tie and the band. A Metal1 track
-    over the lane (under) reaches it through contacts; it runs beside the rail, so it keeps M1.e. Three tracks run in the channel and
-    one over the PMOS band (over).
+    From the outer rail: the NMOS band, three channel tracks, the PMOS band, a track over
+    the PMOS band (over) and a track beside the middle rail (middle). Gate columns reach the
+    middle track through poly pads; it keeps M1.e from the rail and from the over track.
     """
 
-    def __init__(self, half, template, width_p):
+    def __init__(self, half, template, width_n, width_p):
         self.half = half
         self.template = template
-        tie = template.tie.activ_height / 2
         rail = template.rail.width / 2
+        row = template.site.row_height
         size = rule("Cnt.a")
+        poly = rule("Cnt.d")
+        pitch = rule("M1.a") + rule("M1.b") + rule("M1.c1")
 
-        # lane and the track over it
-        self.under = snap(rail + rule("M1.e"))
-        self.lane = (snap(tie + rule("Gat.d")), snap(self.under + size + rule("Cnt.d")))
+        # middle track and the PMOS band below its pads
+        self.middle = snap(row - rail - rule("M1.e") - size)
+        self.p_top = snap(self.middle - poly - rule("Gat.b") - rule("Gat.c"))
+        self.p_bottom = snap(self.p_top - width_p)
+        if self.p_top > template.psd.pmos_top - rule("pSD.i") + 1e-9:
+            raise ValueError("PMOS band runs past the implant edge")
+        _, p_contact_top, _ = contact_span(self.p_bottom, self.p_top)
+        self.over = snap(p_contact_top + rule("M1.c1") + rule("M1.b"))
+        if self.over + size + rule("M1.e") > self.middle + 1e-9:
+            raise ValueError("no room for the over track beside the middle track")
 
-        # NMOS band up to the NWell edge
-        self.n_bottom = snap(self.lane[1] + rule("Gat.b") + rule("Gat.c"))
-        self.n_top = snap(template.nwell.bottom - rule("NW.d"))
-        if self.n_top - self.n_bottom < rule("Cnt.a") + 2 * rule("Cnt.c") - 1e-9:
-            raise ValueError("no room for a contacted NMOS band")
+        # NMOS band from the tie implant
+        self.n_bottom = snap(template.tie.psd_height / 2 + rule("pSD.j"))
+        self.n_top = snap(self.n_bottom + width_n)
+        if self.n_top > template.nwell.bottom - rule("NW.d") + 1e-9:
+            raise ValueError("NMOS band runs into the NWell")
 
         # channel tracks
-        pitch = rule("M1.a") + rule("M1.b") + rule("M1.c1")
         _, n_contact_top, _ = contact_span(self.n_bottom, self.n_top)
         first = max(n_contact_top + rule("M1.c1") + rule("M1.b"), self.n_top + rule("Cnt.e"))
         self.tracks = [snap(first + index * pitch) for index in range(3)]
-
-        # PMOS band above the channel, with the over track above its contacts
-        contact_bottom = self.tracks[-1] + rule("M1.a") + rule("M1.b") + rule("M1.c1")
-        self.p_bottom = snap(contact_bottom - (width_p - size) / 2)
-        self.p_top = snap(self.p_bottom + width_p)
-        _, p_contact_top, _ = contact_span(self.p_bottom, self.p_top)
-        self.over = snap(p_contact_top + rule("M1.c1") + rule("M1.b"))
-        row = template.site.row_height
-        if self.over + rule("M1.a") + rule("M1.b") > row - rail + 1e-9:
-            raise ValueError("no room for a track over the PMOS band")
-        if self.p_top > template.psd.pmos_top - rule("pSD.i") + 1e-9:
-            raise ValueError("PMOS band runs past the implant edge")
+        p_contact_bottom, _, _ = contact_span(self.p_bottom, self.p_top)
+        if self.tracks[-1] + size + rule("M1.b") + rule("M1.c1") > p_contact_bottom + 1e-9:
+            raise ValueError("channel tracks run into the PMOS contacts")
 
     @property
     def width_n(self):
@@ -89,8 +88,8 @@ class LogicRow:
     def track(self, index):
         if index == "over":
             return self.over
-        if index == "under":
-            return self.under
+        if index == "middle":
+            return self.middle
         return self.tracks[index - 1]
 
     def _band(self, band):
@@ -102,18 +101,20 @@ class LogicRow:
         y0, y1 = self._band(band)
         self.half.rect("Activ", x0, y0, x1, y1)
 
-    def column(self, x, lane=False, bottom=None, top=None):
-        """Gate column over both bands, down into the lane where asked."""
+    def column(self, x, top=None):
+        """Gate column over both bands, on up to top where given."""
         gate = rule("Gat.a") / 2
-        if bottom is None:
-            bottom = self.lane[0] if lane else self.n_bottom - rule("Gat.c")
-        if top is None:
-            top = self.p_top + rule("Gat.c")
-        self.half.rect("GatPoly", x - gate, bottom, x + gate, top)
+        top = self.p_top + rule("Gat.c") if top is None else top
+        self.half.rect("GatPoly", x - gate, self.n_bottom - rule("Gat.c"), x + gate, top)
 
-    def lane_bar(self, x0, x1):
-        gate = rule("Gat.a") / 2
-        self.half.rect("GatPoly", x0 - gate, self.lane[0], x1 + gate, self.lane[1])
+    def bridge(self, x0, x1):
+        """Poly under a supply strap, joining two pieces of the middle track."""
+        size = rule("Cnt.a")
+        poly = rule("Cnt.d")
+        y = self.middle
+        self.half.rect("GatPoly", x0 - size / 2 - poly, y - poly, x1 + size / 2 + poly, y + size + poly)
+        for x in (x0, x1):
+            self.half.rect("Cont", x - size / 2, y, x + size / 2, y + size)
 
     def strap(self, band, x, to):
         """Contacts in a strip, with Metal1 on to a rail, to tracks, or both ways."""
