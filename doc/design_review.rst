@@ -172,16 +172,15 @@ this project that covers it.
        410 ohm into 23 fF).
      - Every gate is reached through at most 25 squares of GatPoly from its
        net's nearest driven contact. The output bar is as wide as the channel
-       and fed on Metal1 from the NAND in the same half, and the two columns
-       that cross the middle are widened off the Activ. Only contacts whose
+       and fed on Metal1 from the NAND in the same half, and the columns that
+       cross the middle are widened off the Activ. Only contacts whose
        Metal1 reaches a diffusion contact or a pin count as driven. A
        ``tool:`` row in signoff/pending names the test that stands in.
      - ``tests/test_polysquares.py``: cases at 25 and 26 squares, jumpers
        that carry no signal of their own, and every cell that the package
-       builds. The clock gates' CLK net is at 50.35 squares, because its
-       driven contacts sit at the outer edge of the logic half and the NAND's
-       two clock fingers are joined by a jumper. That case is an expected
-       failure and stands in signoff/pending as ``layout:icg-clk-squares``.
+       builds. The worst net of the clock gates is en at 23.1 squares. CLK
+       runs beside the middle rail in the logic half, so both NAND clock
+       fingers cross the middle from the CLK pin itself.
    * - C3
      - medium
      - The first area bounds used kit latches that also drive Q_N and the
