@@ -30,14 +30,14 @@ All cells use 1.2 V sg13_lv devices and have VDD and VSS besides the pins below.
 
 ## The clock gate
 
-ixf_icg_8 is 14 sites wide (50.80 um²), the same area as sg13g2_lgcp_1 followed by sg13g2_buf_8. The lower half holds the output inverter (8 fingers of 0.74 um NMOS and 1.12 um PMOS, drain-inner) and, sharing its last source strip, the NAND of CLK and the latched enable. The upper half holds the latch, the clock inverter and the enable inverter. CLK and en reach the NAND on two gate columns that run straight through a gap in the middle tie strip, so no Metal1 crosses a rail and the cell has nothing above Metal1.
+ixf_icg_8 is 14 sites wide (50.80 um²), the same area as sg13g2_lgcp_1 followed by sg13g2_buf_8. The lower half holds the output inverter (8 fingers of 0.74 um NMOS and 1.12 um PMOS, drain-inner) and, sharing its last source strip, the NAND of CLK and the latched enable. The upper half holds the latch, the clock inverter and the enable inverter. The CLK pin runs beside the middle rail in the upper half, and CLK and en reach the NAND on gate columns that run straight through gaps in the middle tie strip, so no Metal1 crosses a rail and the cell has nothing above Metal1. Every gate is within 25 squares of GatPoly of a contact that its signal reaches on Metal1.
 
-The NAND's fingers are 0.70 um (NMOS) and 0.68 um (PMOS), chosen so that the rising and falling delays from CLK match. The edge bench (`edges_ixf_icg_8`, 160 fF, 100 ps input ramp) gives these figures after extraction, from `signoff sim signoff/central.toml edges_ixf_icg_8` at commit 0d86774:
+The NAND's fingers are 0.74 um (NMOS) and 0.72 um (PMOS), chosen so that the rising and falling delays from CLK match. The edge bench (`edges_ixf_icg_8`, 160 fF, 100 ps input ramp) gives these figures after extraction, from `signoff sim signoff/central.toml edges_ixf_icg_8` at commit 5678966:
 
 | corner | rise (ps) | fall (ps) | skew (ps) | limit (ps) |
 |---|---|---|---|---|
-| typ | 195.8 | 198.8 | 3.1 | 15 |
-| slow | 295.7 | 290.6 | 5.2 | 15 |
+| typ | 191.1 | 194.1 | 3.1 | 15 |
+| slow | 288.0 | 283.2 | 4.8 | 15 |
 
 reports/compare.md sets our cell beside the kit composite, both driven through sg13g2_buf_2. Our cell is faster on both edges at both corners and draws less energy per cycle, but its CLK pin is 9.1 fF against 5.2 fF.
 
