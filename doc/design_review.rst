@@ -213,5 +213,5 @@ this project that covers it.
      - In the study both our cell and the kit composite take CLK through the
        same sg13g2_buf_2, and the clock pin capacitance stands beside the
        delays.
-     - reports/compare.md, made by ``ixfold compare``. Our CLK pin is 9.1 fF
+     - reports/compare.md, made by ``ixfold compare``. Our CLK pin is 9.2 fF
        against 5.2 fF for sg13g2_lgcp_1, and signoff/pending lists that miss.

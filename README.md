@@ -39,7 +39,7 @@ The NAND's fingers are 0.74 um (NMOS) and 0.72 um (PMOS), chosen so that the ris
 | typ | 191.1 | 194.1 | 3.1 | 15 |
 | slow | 288.0 | 283.2 | 4.8 | 15 |
 
-reports/compare.md sets our cell beside the kit composite, both driven through sg13g2_buf_2. Our cell is faster on both edges at both corners and draws less energy per cycle, but its CLK pin is 9.1 fF against 5.2 fF.
+reports/compare.md sets our cell beside the kit composite, both driven through sg13g2_buf_2. Our cell is faster on both edges at both corners and draws less energy per cycle, but its CLK pin is 9.2 fF against 5.2 fF.
 
 The same generator draws ixf_icg_4 in 10 sites (its bound is 11) and ixf_icg_16 in 23 sites (its bound is 20). Both reuse the drive-8 NAND, and neither is in a sign-off configuration yet.
 
