@@ -98,20 +98,35 @@ def spiceinit():
 
 
 class Budget:
-    """Counts transient analyses against a fixed limit."""
+    """Counts transient analyses against a fixed limit.
 
-    def __init__(self, limit):
+    Given a multiprocessing Value as counter, worker processes share one count.
+    """
+
+    def __init__(self, limit, counter=None):
         self.limit = limit
-        self.used = 0
+        self._counter = counter
+        self._used = 0
+
+    @property
+    def used(self):
+        return self._counter.value if self._counter is not None else self._used
 
     @property
     def remaining(self):
         return self.limit - self.used
 
     def spend(self, count):
-        if self.used + count > self.limit:
-            raise SpiceError(f"{self.used + count} transient analyses would pass the limit of {self.limit}")
-        self.used += count
+        if self._counter is None:
+            self._used = self._check(self._used, count)
+            return
+        with self._counter.get_lock():
+            self._counter.value = self._check(self._counter.value, count)
+
+    def _check(self, used, count):
+        if used + count > self.limit:
+            raise SpiceError(f"{used + count} transient analyses would pass the limit of {self.limit}")
+        return used + count
 
 
 @dataclass
@@ -185,6 +200,10 @@ def count_transients(text):
     return sum(1 for line in text.splitlines() if TRANSIENT_LINE.match(line))
 
 
+def count_tran_commands(commands):
+    return sum(1 for line in commands.splitlines() if line.split()[:1] == ["tran"])
+
+
 def run(deck, folder, expect=(), name="run", budget=None):
     """Write deck into folder, run ngspice there in batch mode and read its log."""
     ngspice = shutil.which("ngspice")
@@ -211,3 +230,80 @@ def run(deck, folder, expect=(), name="run", budget=None):
     if budget is not None:
         budget.spend(transients)
     return Result(values, transients, log_path)
+
+
+class Session:
+    """One ngspice process in pipe mode that loads a circuit once and then runs command blocks.
+
+    Searches choose each run from the last result, so they cannot be written as one batch deck.
+    Every block is written to the session's log with what ngspice answered.
+    """
+
+    def __init__(self, deck, folder, name="session", budget=None):
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            raise SpiceError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        deck_path = self.folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.log = self.folder / f"{name}.log"
+        self.budget = budget
+        self.transients = 0
+        self._blocks = 0
+        self._transcript = open(self.log, "w")
+        self._process = subprocess.Popen([ngspice, "-p", deck_path.name], cwd=self.folder, text=True, bufsize=1,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send("")
+
+    def send(self, commands, expect=()):
+        """Run a block of commands; returns its printed values, raising on any error or missing value."""
+        planned = count_tran_commands(commands)
+        if self.budget is not None:
+            self.budget.spend(planned)
+        self._blocks += 1
+        marker = f"@@block{self._blocks}"
+        source = f"{self.log} block {self._blocks}"
+        try:
+            self._process.stdin.write(f"{commands}\necho {marker}\n")
+            self._process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"{source}: ngspice has stopped")
+
+        lines = []
+        for line in self._process.stdout:
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self._transcript.write("".join(lines))
+            self._transcript.flush()
+            tail = "".join(lines[-5:])
+            raise SpiceError(f"{source}: ngspice ended before the block did\n{tail}")
+        text = "".join(lines)
+        self._transcript.write(f"* block {self._blocks}\n{commands}\n* answer\n{text}")
+        self._transcript.flush()
+
+        values = parse_log(text, expect, source=source)
+        transients = count_transients(text)
+        if transients != planned:
+            raise SpiceError(f"{source}: {planned} transient analyses asked for, {transients} ran")
+        self.transients += transients
+        return Result(values, transients, self.log)
+
+    def close(self):
+        if self._process.poll() is None:
+            try:
+                self._process.stdin.write("quit\n")
+                self._process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self._process.wait()
+        self._transcript.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

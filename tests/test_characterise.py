@@ -1,0 +1,332 @@
+import math
+import multiprocessing
+import random
+from pathlib import Path
+
+import pytest
+
+from ixfold import spice
+from ixfold.benches import edges
+from ixfold.characterise import engine, kitcheck, recipes, search, trials
+from ixfold.characterise.__main__ import main
+from ixfold.characterise.trials import CharacteriseError, Nominal, Observation, Waveform
+
+CASES = Path(__file__).parent / "cases"
+TYP = spice.corner("typ")
+NOMINAL = Nominal(100e-12, 1000e-12)
+
+RC_DECK = """rc step
+V1 in 0 pwl(0 0 1n 0 1.1n 1.2)
+R1 in out 1k
+C1 out 0 100f
+.end
+"""
+TRAN = "tran 1p 3n"
+
+
+def _observe(name):
+    wave = Waveform.read(CASES / name, ["clk", "gclk"])
+    return trials.observe(wave, "clk", "gclk", TYP.vdd)
+
+
+def _setting(tmp_path, netlist, drive=8):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.model_header(TYP))
+    engine.start_budget(multiprocessing.Value("i", 0), engine.BUDGET)
+    return engine.Setting("ixf_icg_8", "icg", drive, TYP, str(CASES / netlist), str(header), str(tmp_path))
+
+
+# trial rule on recorded waveforms
+
+def test_punctual_pulse_passes():
+    seen = _observe("characterise_punctual.txt")
+    assert seen.delay == pytest.approx(100e-12)
+    assert seen.high == pytest.approx(1000e-12)
+    assert trials.punctual(seen, NOMINAL)
+
+
+def test_late_full_pulse_is_rejected():
+    seen = _observe("characterise_late.txt")
+    assert seen.excursion == pytest.approx(TYP.vdd)
+    assert seen.delay == pytest.approx(3 * NOMINAL.delay)
+    assert not trials.punctual(seen, NOMINAL)
+
+
+def test_runt_pulse_is_rejected():
+    seen = _observe("characterise_runt.txt")
+    assert seen.delay == pytest.approx(NOMINAL.delay)
+    assert seen.high == pytest.approx(0.8 * NOMINAL.high)
+    assert not trials.punctual(seen, NOMINAL)
+
+
+@pytest.mark.parametrize("name, passes", [("characterise_glitch_12.txt", False), ("characterise_glitch_8.txt", True)])
+def test_no_transition_trial_by_its_excursion(name, passes):
+    seen = _observe(name)
+    assert seen.delay is None
+    assert trials.quiet(seen, TYP.vdd) is passes
+
+
+@pytest.mark.parametrize("delay, high, passes", [
+    (1.1 * 100e-12 - 1e-15, 1000e-12, True),
+    (1.1 * 100e-12 + 1e-15, 1000e-12, False),
+    (100e-12, 900e-12 + 1e-15, True),
+    (100e-12, 900e-12 - 1e-15, False),
+    (100e-12, 1100e-12 - 1e-15, True),
+    (100e-12, 1100e-12 + 1e-15, False),
+    (100e-12, None, False),
+])
+def test_punctual_rule_just_inside_and_past_each_limit(delay, high, passes):
+    assert trials.punctual(Observation(TYP.vdd, delay, high), NOMINAL) is passes
+
+
+@pytest.mark.parametrize("excursion, passes", [(0.12 - 1e-6, True), (0.12 + 1e-6, False)])
+def test_quiet_rule_at_its_limit(excursion, passes):
+    assert trials.quiet(Observation(excursion), TYP.vdd) is passes
+
+
+@pytest.mark.parametrize("name, message", [
+    ("characterise_garbled.txt", "not a number"),
+    ("nokit.txt", "missing"),
+    ("characterise_nokit.lib", "columns"),
+])
+def test_bad_waveform_raises(name, message):
+    with pytest.raises(CharacteriseError, match=message):
+        Waveform.read(CASES / name, ["clk", "gclk"])
+
+
+def test_trial_without_reopening_clock_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(clk) v(gclk)\n 0 0 0\n 1e-10 1.2 0\n 2e-10 1.2 0\n")
+    with pytest.raises(CharacteriseError, match="rise and fall"):
+        trials.observe(Waveform.read(path, ["clk", "gclk"]), "clk", "gclk", TYP.vdd)
+
+
+def test_nominal_must_be_positive():
+    with pytest.raises(CharacteriseError, match="positive"):
+        Nominal(0, 1e-9)
+
+
+# search
+
+EDGE = 72.4e-12
+TAU = 40e-12
+SCALE = 50e-12
+DELAY = 170e-12
+
+
+def _stand_in(edge=EDGE):
+    """Push-out tau ln(1 + A / d) above a decision point: the punctual limit of a tenth of the delay
+    is reached at d = A / (exp(limit / tau) - 1)."""
+    def run(u):
+        distance = u - edge
+        if distance <= 0:
+            return search.Trial(u, True, False, glitch=0.0)
+        push = TAU * math.log1p(SCALE / distance)
+        return search.Trial(u, False, push <= (trials.LATE - 1) * DELAY, push, push / DELAY, push / 1e-9, 1.0)
+    return run
+
+
+PUNCTUAL = EDGE + SCALE / (math.exp((trials.LATE - 1) * DELAY / TAU) - 1)
+HINTS = search.Hints(0.15 * DELAY, TAU, SCALE)
+
+
+@pytest.mark.parametrize("low, high", [(-300e-12, 300e-12), (-40e-12, 600e-12)])
+def test_search_closes_both_edges_on_their_passing_sides(low, high):
+    found = search.search(_stand_in(), low, high, HINTS)
+    assert EDGE - search.TOLERANCE < found.quiet <= EDGE
+    assert PUNCTUAL <= found.punctual < PUNCTUAL + search.TOLERANCE
+    assert max(found.steps["quiet"], found.steps["punctual"]) <= search.STEPS
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (EDGE + 1e-12, 600e-12, "not quiet"),
+    (-300e-12, EDGE + 1e-12, "not punctual"),
+    (100e-12, 100e-12, "empty"),
+])
+def test_search_whose_ends_do_not_bracket_raises(low, high, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.search(_stand_in(), low, high, HINTS)
+
+
+def test_search_stops_one_step_past_its_limit():
+    with pytest.raises(search.SearchError, match="after 1 steps"):
+        search.search(_stand_in(), -300e-12, 300e-12, HINTS, steps=1)
+
+
+def test_search_raises_on_a_quiet_trial_above_a_pulse():
+    normal = _stand_in()
+
+    def run(u):
+        return search.Trial(u, True, False) if u > 200e-12 and u < 250e-12 else normal(u)
+    with pytest.raises(search.SearchError):
+        search.search(run, -300e-12, 300e-12, HINTS, {"punctual": 220e-12})
+
+
+def test_brackets_pick_the_innermost_trials_in_any_order():
+    listed = [search.Trial(u * 1e-12, quiet, punctual) for u, quiet, punctual in
+              [(-10, True, False), (5, True, False), (20, False, False), (60, False, False), (90, False, True),
+               (70, False, True)]]
+    for seed in range(4):
+        random.Random(seed).shuffle(listed)
+        assert [round(x * 1e12) for x in search._brackets(listed)] == [5, 20, 60, 70]
+
+
+def test_decision_law_fit_recovers_the_edge_from_three_trials_in_any_order():
+    points = [(TAU * math.log(SCALE / d), EDGE + d) for d in (1e-12, 3e-12, 9e-12)]
+    for ordered in (points, points[::-1]):
+        edge, count = search.decision_edge(ordered, None, None)
+        assert count == 3
+        assert edge == pytest.approx(EDGE, abs=1e-15)
+
+
+# sessions and the analysis budget
+
+def test_session_stops_one_analysis_past_its_budget(tmp_path):
+    budget = spice.Budget(2)
+    with spice.Session(RC_DECK, tmp_path / "run", budget=budget) as session:
+        session.send(TRAN)
+        session.send(TRAN)
+        with pytest.raises(spice.SpiceError, match="3 transient analyses would pass the limit of 2"):
+            session.send(TRAN)
+    assert budget.used == 2
+
+
+def test_budget_counter_is_shared_between_sessions(tmp_path):
+    counter = multiprocessing.Value("i", 0)
+    first, second = spice.Budget(3, counter), spice.Budget(3, counter)
+    with spice.Session(RC_DECK, tmp_path / "one", budget=first) as one, \
+            spice.Session(RC_DECK, tmp_path / "two", budget=second) as two:
+        one.send(TRAN)
+        two.send(f"{TRAN}\n{TRAN}")
+        assert one.transients == 1 and two.transients == 2
+        with pytest.raises(spice.SpiceError, match="limit of 3"):
+            one.send(TRAN)
+    assert counter.value == 3
+
+
+def test_session_reads_values_and_raises_on_a_failed_measure(tmp_path):
+    with spice.Session(RC_DECK, tmp_path / "run") as session:
+        result = session.send(f"{TRAN}\nmeas tran delay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1",
+                              expect=["delay"])
+        tau = ramp = 100e-12
+        hand = tau * math.log(2 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
+        assert result["delay"] == pytest.approx(hand, abs=0.3e-12)
+        with pytest.raises(spice.SpiceError, match="ngspice reports"):
+            session.send("meas tran bad trig v(in) val=0.6 rise=3 targ v(out) val=0.6 rise=1")
+        with pytest.raises(spice.SpiceError, match="no value printed for skew"):
+            session.send("echo nothing", expect=["skew"])
+
+
+def test_session_on_a_deck_that_does_not_load_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice reports"):
+        spice.Session(RC_DECK.replace("C1 out 0 100f", "X1 out 0 nokit_cell"), tmp_path / "run")
+
+
+# measurements against hand calculations and a second bench
+
+def test_delay_matches_hand_formula_and_the_edge_bench(tmp_path):
+    setting = _setting(tmp_path, "edges_rc_as_icg8.spice")
+    load = 160e-15
+    delays, runs = engine.delay_point(setting, edges.SLEW, load, "delay")
+    assert runs == 1
+
+    # a ramp of full time T into R C: the 50% crossing comes tau ln(2 tau/T (e^(T/tau) - 1)) after it starts
+    tau, ramp = 1e3 * load, edges.RAMP
+    hand = tau * math.log(2 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
+    assert delays["cell_rise"] == pytest.approx(hand, abs=0.5e-12)
+    assert delays["cell_fall"] == pytest.approx(hand, abs=0.5e-12)
+
+    bench = edges.measure("ixf_icg_8", TYP.vdd, setting.header, CASES / "edges_rc_as_icg8.spice",
+                          tmp_path / "bench", "typ")
+    assert delays["cell_rise"] * 1e12 == pytest.approx(bench["rise_ps"], abs=0.5)
+    assert delays["cell_fall"] * 1e12 == pytest.approx(bench["fall_ps"], abs=0.5)
+
+
+def test_pin_capacitance_and_energy_of_a_switch_stand_in(tmp_path):
+    setting = _setting(tmp_path, "characterise_switch_as_icg8.spice")
+    result = engine.arc_job(setting)
+    assert result["analyses"] == len(recipes.SLEWS) * len(recipes.LOAD_SHARES)
+    rise, fall = result["capacitance"]["CLK"]
+    assert rise == pytest.approx(5e-15, rel=0.01)
+    assert fall == pytest.approx(5e-15, rel=0.01)
+
+    # less the load's C V^2, a rising output costs nothing here and a falling one draws nothing
+    arc = result["arc"]
+    loads = recipes.loads(setting.drive)
+    for row_rise, row_fall in zip(arc.rise_power.values, arc.fall_power.values):
+        for load, energy_rise, energy_fall in zip(loads, row_rise, row_fall):
+            assert abs(energy_rise) < 0.06 * load * TYP.vdd ** 2 * 1e12
+            assert abs(energy_fall) < 0.06 * load * TYP.vdd ** 2 * 1e12
+
+
+def test_input_that_draws_no_charge_raises(tmp_path):
+    setting = _setting(tmp_path, "characterise_switch_as_icg8.spice")
+    with pytest.raises(CharacteriseError, match="GATE draws no charge"):
+        engine.input_energy_job(setting, recipes.ICG.input_energy[0])
+
+
+def test_leakage_of_a_cell_whose_output_ignores_the_latch_raises(tmp_path):
+    setting = _setting(tmp_path, "edges_rc_as_icg8.spice")
+    with pytest.raises(CharacteriseError, match="GCLK is at"):
+        engine.leakage_job(setting)
+
+
+def test_when_strings_name_the_input_levels():
+    assert engine.when([("CLK", 0), ("GATE", 1)]) == "!CLK&GATE"
+    assert engine.when([("CLK", 1), ("GATE", 0)]) == "CLK&!GATE"
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"family": "nokit"}, "no characterisation recipe"),
+    ({"netlist": CASES / "nokit.spice"}, "is missing"),
+    ({"area": None}, "no area"),
+])
+def test_characterise_refuses_bad_input(tmp_path, kwargs, message):
+    arguments = {"cell": "ixf_icg_8", "family": "icg", "drive": 8, "corner_name": "typ",
+                 "netlist": CASES / "characterise_switch_as_icg8.spice", "folder": tmp_path, "jobs": 1, "area": 50.8}
+    arguments.update(kwargs)
+    with pytest.raises((CharacteriseError, spice.SpiceError), match=message):
+        engine.characterise(**arguments)
+
+
+def test_command_fails_on_an_unknown_cell_or_missing_netlist(tmp_path, capsys):
+    assert main(["nokit_cell", "--out", str(tmp_path)]) == 1
+    assert main(["ixf_icg_8", "--netlist", str(CASES / "nokit.spice"), "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# the kit's Liberty
+
+LIBRARY = (CASES / "characterise_nokit.lib").read_text()
+
+
+def test_kit_table_reader_and_interpolation():
+    index_1, index_2, values = kitcheck.read_table(LIBRARY, "nokit_lgcp_1", "GCLK", "CLK", None, "cell_fall")
+    assert index_1 == [0.1, 0.3] and index_2 == [0.01, 0.03]
+    assert kitcheck.interpolate(index_1, index_2, values, 0.2, 0.02) == pytest.approx(0.26)
+    setup = kitcheck.read_table(LIBRARY, "nokit_lgcp_1", "GATE", "CLK", "setup_rising", "rise_constraint")
+    hold = kitcheck.read_table(LIBRARY, "nokit_lgcp_1", "GATE", "CLK", "hold_rising", "rise_constraint")
+    assert kitcheck.interpolate(*setup, 0.01, 0.01) == pytest.approx(0.07)
+    assert kitcheck.interpolate(*hold, 0.01, 0.01) == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("cell, pin, timing_type, table, message", [
+    ("nokit_lgcp_1", "GATE", "recovery_rising", "rise_constraint", "no recovery_rising timing"),
+    ("nokit_lgcp_9", "GCLK", None, "cell_rise", "no Liberty group"),
+    ("nokit_broken_1", "GCLK", None, "cell_rise", "1 rows for 2 by 2"),
+])
+def test_kit_table_reader_raises_on_missing_or_garbled_tables(cell, pin, timing_type, table, message):
+    with pytest.raises(CharacteriseError, match=message):
+        kitcheck.read_table(LIBRARY, cell, pin, "CLK", timing_type, table)
+
+
+def test_interpolation_outside_the_table_raises():
+    with pytest.raises(CharacteriseError, match="outside"):
+        kitcheck.interpolate([0.1, 0.3], [0.01, 0.03], [[1, 2], [3, 4]], 0.05, 0.02)
+
+
+@pytest.mark.parametrize("ours, listed", [(0.111, True), (0.109, False), (0.089, True), (0.091, False)])
+def test_kit_miss_is_a_difference_over_ten_percent_either_way(ours, listed):
+    kit = {key: 0.1 for key, _ in kitcheck.ROWS}
+    mine = dict(kit, setup_rise=ours)
+    assert ("setup_rise" in kitcheck.misses(mine, kit)) is listed
