@@ -8,7 +8,7 @@ timed = @begin=$$(date +%s); status=0; \
 	echo "$(1): $$(( $$(date +%s) - begin )) s"; \
 	exit $$status
 
-.PHONY: install template cells views test signoff pending check clean
+.PHONY: install template cells lib views test signoff pending check clean
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir -e '.[test]'
@@ -19,8 +19,15 @@ template:
 cells:
 	$(PYTHON) -m ixfold.cli build --config $(CONFIG) --out build
 
-# committed views
-views: cells
+lib:
+	$(PYTHON) -m ixfold.cli lib --config $(CONFIG) --corners typ,slow -j $(JOBS)
+
+# committed views; Liberty goes first, because the Verilog reads views/lib
+views: lib
+	mkdir -p views/lib/typ views/lib/slow
+	cp build/lib/typ/*.lib views/lib/typ/
+	cp build/lib/slow/*.lib views/lib/slow/
+	$(MAKE) --no-print-directory cells
 	mkdir -p views/cdl views/lef views/verilog
 	cp build/cdl/*.cdl views/cdl/
 	cp build/lef/*.lef views/lef/
@@ -39,6 +46,8 @@ pending:
 
 check:
 	$(call timed,test)
+	$(call timed,cells)
+	$(call timed,lib)
 	$(call timed,signoff)
 	$(call timed,pending)
 

@@ -3,6 +3,8 @@
 from pathlib import Path
 
 from . import lef as lef_writer
+from .characterise.engine import characterise
+from .characterise.liberty import write_liberty
 from .circuits import icg as icg_circuit, tap as tap_circuit
 from .layout import icg as icg_layout, tap as tap_layout
 from .layout.stage import STYLES
@@ -59,20 +61,37 @@ class Cell:
     def write_lef(self, path):
         return lef_writer.write_lef(self.canvas.cell, path, pins=self.pins(), site=self.template.site.name)
 
-    def write_verilog(self, path):
-        write_verilog(self.circuit, path)
+    def write_verilog(self, path, liberty=None):
+        """Delays and limits come from the typical Liberty file liberty, by default the committed one."""
+        write_verilog(self.circuit, path, liberty)
         return Path(path)
 
-    def write_views(self, folder):
-        """GDS, CDL, LEF and Verilog under folder/gds, cdl, lef and verilog."""
+    @property
+    def area(self):
+        boundary = [shape for shape in self.canvas.cell.polygons
+                    if (shape.layer, shape.datatype) == lef_writer.BOUNDARY]
+        if len(boundary) != 1:
+            raise CellError(f"{self.name} has {len(boundary)} PR boundary shapes, expected one")
+        (left, bottom), (right, top) = boundary[0].bounding_box()
+        return round((right - left) * (top - bottom), 6)
+
+    def characterise(self, corner, netlist, folder, jobs=1, progress=None):
+        """Figures at corner from netlist, the one that signoff extract wrote for this cell."""
+        circuit = self.circuit
+        return characterise(circuit.name, circuit.family, circuit.drive, corner, netlist, folder, jobs,
+                            area=self.area, progress=progress)
+
+    def write_liberty(self, path, corner, netlist, folder, jobs=1):
+        return write_liberty(self.characterise(corner, netlist, folder, jobs), path)
+
+    def write_views(self, folder, verilog=True):
+        """GDS, CDL and LEF under folder/gds, cdl and lef, and the Verilog from views/lib under folder/verilog."""
         folder = Path(folder)
+        views = [("gds", "gds", self.write_gds), ("cdl", "cdl", self.write_cdl), ("lef", "lef", self.write_lef)]
+        if verilog:
+            views.append(("verilog", "v", self.write_verilog))
         written = []
-        for kind, suffix, writer in (
-            ("gds", "gds", self.write_gds),
-            ("cdl", "cdl", self.write_cdl),
-            ("lef", "lef", self.write_lef),
-            ("verilog", "v", self.write_verilog),
-        ):
+        for kind, suffix, writer in views:
             (folder / kind).mkdir(parents=True, exist_ok=True)
             written.append(writer(folder / kind / f"{self.name}.{suffix}"))
         return written

@@ -1,7 +1,8 @@
-"""Command line: ixfold cell, ixfold build, ixfold compare."""
+"""Command line: ixfold cell, ixfold build, ixfold lib, ixfold compare."""
 
 import os
 import shutil
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -11,9 +12,17 @@ import click
 from . import compare as study
 from . import lef as lef_writer
 from .cell import Cell, CellError
+from .characterise.liberty import LibertyError, write_liberty
 from .library import CONFIGS, RELEASE
-from .spice import SpiceError
+from .spice import CORNERS, SpiceError
 from .template import Template, TemplateError
+from .verilog import VerilogError
+
+# serves signoff extract for a cell that no sign-off configuration lists
+ONE_CELL = "signoff/cell.toml"
+
+# folders of views, as against the extraction logs and characterisation runs beside them
+VIEWS = ("gds", "cdl", "lef", "verilog", "lib", "extracted")
 
 
 def _kit():
@@ -24,6 +33,14 @@ def _kit():
         raise click.ClickException(f"no ihp-sg13g2 kit under PDK_ROOT ({root})")
 
 
+def _corners(text):
+    corners = [name for name in text.split(",") if name]
+    unknown = [name for name in corners if name not in CORNERS]
+    if unknown or not corners:
+        raise click.ClickException(f"unknown corners {text!r}; known corners: {', '.join(CORNERS)}")
+    return corners
+
+
 def _publish(staging, out):
     """Move finished views into place only once every writer has run."""
     written = []
@@ -32,26 +49,63 @@ def _publish(staging, out):
             target = Path(out) / source.relative_to(staging)
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.move(str(source), target)
-            written.append(target)
+            if target.relative_to(out).parts[0] in VIEWS:
+                written.append(target)
     return written
 
 
-def _build(cells, template_name, out):
+def _cells(specs, template_name):
     _kit()
     try:
         template = Template.load(template_name)
-    except TemplateError as error:
+        return template, [Cell(template, family, drive, style, name=name) for family, drive, style, name in specs]
+    except (TemplateError, CellError, ValueError) as error:
         raise click.ClickException(str(error))
-    with tempfile.TemporaryDirectory() as staging:
+
+
+def _layout(cells, template, folder, verilog=True):
+    try:
+        for cell in cells:
+            cell.write_views(folder, verilog=verilog)
+        site = Path(folder) / "lef" / "ixfold_site.lef"
+        lef_writer.write_site_lef(site, name=template.site.name, width=template.site.width,
+                                  height=template.site.height)
+    except (CellError, ValueError, lef_writer.LefError) as error:
+        raise click.ClickException(str(error))
+
+
+def _extract(config, cells, logs, folder, jobs, variables=()):
+    if shutil.which("signoff") is None:
+        raise click.ClickException("signoff is not on PATH")
+    command = ["signoff", "extract", config, *cells, "-j", str(jobs), "--out", str(logs), "--to", str(folder)]
+    for name, value in variables:
+        command += ["-D", f"{name}={value}"]
+    process = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    said = (process.stdout + process.stderr).strip().splitlines()
+    if process.returncode != 0:
+        raise click.ClickException(f"signoff extract failed: {said[-1] if said else 'no output'}")
+    netlists = {cell: Path(folder) / f"{cell}.spice" for cell in cells}
+    for cell, netlist in netlists.items():
+        if not netlist.is_file():
+            raise click.ClickException(f"signoff extract wrote no netlist for {cell}")
+    return netlists
+
+
+def _characterise(cell, corners, netlist, folder, char, jobs):
+    """Liberty of cell at each corner under folder/lib; returns the transient analyses run."""
+    total = 0
+    for corner in corners:
+        def progress(text):
+            click.echo(f"{cell.name} at {corner}: {text}")
+
         try:
-            for family, drive, style, name in cells:
-                Cell(template, family, drive, style, name=name).write_views(staging)
-            site = Path(staging) / "lef" / "ixfold_site.lef"
-            lef_writer.write_site_lef(site, name=template.site.name, width=template.site.width,
-                                      height=template.site.height)
-        except (CellError, ValueError, lef_writer.LefError) as error:
-            raise click.ClickException(str(error))
-        return _publish(staging, out)
+            result = cell.characterise(corner, netlist, Path(char) / corner / cell.name, jobs, progress)
+            write_liberty(result, Path(folder) / "lib" / corner / f"{cell.name}.lib")
+        except (SpiceError, LibertyError) as error:
+            raise click.ClickException(f"{cell.name} at {corner}: {error}")
+        click.echo(f"{cell.name} at {corner}: {result.analyses} analyses")
+        total += result.analyses
+    return total
 
 
 @click.group()
@@ -66,14 +120,34 @@ def main():
 @click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--template", "template_name", default="sg13g2_dh", show_default=True)
 @click.option("--name", default=None, help="cell name (default: the family's, such as ixf_icg_8 or ixf_tap_dh)")
-def cell(family, drive, style, out, template_name, name):
-    """Build one cell: GDS, CDL, LEF and Verilog."""
+@click.option("--corners", default="typ", show_default=True, help="typ, slow or both; typ gives the Verilog")
+@click.option("-j", "--jobs", default=os.cpu_count(), show_default=True, type=click.IntRange(min=1))
+def cell(family, drive, style, out, template_name, name, corners, jobs):
+    """Build one cell: GDS, CDL, LEF, extraction, Liberty and Verilog."""
     if family == "tap":
         drive, style = 1, "none"
     elif drive is None:
         drive = 8
-    for path in _build([(family, drive, style, name)], template_name, out):
-        click.echo(f"wrote {path}")
+    corners = _corners(corners)
+    if "typ" not in corners:
+        raise click.ClickException("--corners must hold typ, whose Liberty gives the Verilog its delays")
+    template, (made,) = _cells([(family, drive, style, name)], template_name)
+    with tempfile.TemporaryDirectory() as staging:
+        _layout([made], template, staging, verilog=False)
+        liberty = None
+        if family != "tap":
+            netlists = _extract(ONE_CELL, [made.name], Path(staging) / "char" / "signoff",
+                                Path(staging) / "extracted", jobs, [("cell", made.name), ("views", staging)])
+            _characterise(made, corners, netlists[made.name], staging, Path(staging) / "char", jobs)
+            liberty = Path(staging) / "lib" / "typ" / f"{made.name}.lib"
+        verilog = Path(staging) / "verilog" / f"{made.name}.v"
+        verilog.parent.mkdir()
+        try:
+            made.write_verilog(verilog, liberty)
+        except VerilogError as error:
+            raise click.ClickException(str(error))
+        for path in _publish(staging, out):
+            click.echo(f"wrote {path}")
 
 
 @main.command()
@@ -81,12 +155,41 @@ def cell(family, drive, style, out, template_name, name):
 @click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--template", "template_name", default="sg13g2_dh", show_default=True)
 def build(config, out, template_name):
-    """Build every cell of a sign-off configuration."""
+    """Build every cell of a sign-off configuration, with its Verilog from the committed Liberty."""
     if config not in CONFIGS:
         raise click.ClickException(f"unknown configuration {config}; known: {', '.join(sorted(CONFIGS))}")
-    cells = [(*RELEASE[name], name) for name in CONFIGS[config]]
-    for path in _build(cells, template_name, out):
-        click.echo(f"wrote {path}")
+    template, cells = _cells([(*RELEASE[name], name) for name in CONFIGS[config]], template_name)
+    with tempfile.TemporaryDirectory() as staging:
+        _layout(cells, template, staging)
+        for path in _publish(staging, out):
+            click.echo(f"wrote {path}")
+
+
+@main.command()
+@click.option("--corners", default="typ,slow", show_default=True)
+@click.option("--config", default="central", show_default=True)
+@click.option("-j", "--jobs", default=os.cpu_count(), show_default=True, type=click.IntRange(min=1))
+@click.option("--template", "template_name", default="sg13g2_dh", show_default=True)
+def lib(corners, config, jobs, template_name):
+    """Extract and characterise every cell of a sign-off configuration into build/lib/CORNER/CELL.lib."""
+    if config not in CONFIGS:
+        raise click.ClickException(f"unknown configuration {config}; known: {', '.join(sorted(CONFIGS))}")
+    corners = _corners(corners)
+    template, cells = _cells([(*RELEASE[name], name) for name in CONFIGS[config]], template_name)
+
+    # The Verilog waits for make views, since it reads the committed Liberty that this command feeds.
+    with tempfile.TemporaryDirectory() as staging:
+        _layout(cells, template, staging, verilog=False)
+        for path in _publish(staging, "build"):
+            click.echo(f"wrote {path}")
+
+    logic = [cell for cell in cells if cell.circuit.family != "tap"]
+    netlists = _extract(f"signoff/{config}.toml", [cell.name for cell in logic], "build/char/signoff",
+                        "build/extracted", jobs)
+    total = 0
+    for cell in logic:
+        total += _characterise(cell, corners, netlists[cell.name], "build", "build/char", jobs)
+    click.echo(f"{total} analyses in all")
 
 
 @main.command()

@@ -4,23 +4,26 @@ from click.testing import CliRunner
 from ixfold.cli import main
 
 VIEWS = ["cdl/{0}.cdl", "gds/{0}.gds", "lef/{0}.lef", "lef/ixfold_site.lef", "verilog/{0}.v"]
+CHARACTERISED = ["extracted/{0}.spice", "lib/typ/{0}.lib"]
 
 
 def _run(args, env=None):
     return CliRunner().invoke(main, args, env=env)
 
 
-@pytest.mark.parametrize("args, cell", [
-    (["cell", "icg", "--drive", "8", "--style", "drain-inner"], "ixf_icg_8"),
-    (["cell", "tap"], "ixf_tap_dh"),
+# the clock gate is extracted and characterised at typ, which takes about half a minute
+@pytest.mark.parametrize("args, cell, views", [
+    (["cell", "icg", "--drive", "8", "--style", "drain-inner", "-j", "2"], "ixf_icg_8", VIEWS + CHARACTERISED),
+    (["cell", "tap"], "ixf_tap_dh", VIEWS),
 ])
-def test_cell_writes_views(tmp_path, args, cell):
+def test_cell_writes_views(tmp_path, args, cell, views):
     out = tmp_path / "build"
     result = _run([*args, "--out", str(out)])
     assert result.exit_code == 0, result.output
-    expected = [out / view.format(cell) for view in VIEWS]
+    expected = [out / view.format(cell) for view in views]
     assert all(path.is_file() for path in expected)
-    assert sorted(result.output.splitlines()) == sorted(f"wrote {path}" for path in expected)
+    written = [line for line in result.output.splitlines() if line.startswith("wrote ")]
+    assert sorted(written) == sorted(f"wrote {path}" for path in expected)
 
 
 @pytest.mark.parametrize("args, message", [
