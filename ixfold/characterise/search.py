@@ -14,7 +14,7 @@ import numpy as np
 from .trials import HIGH_TIME, LATE, QUIET, CharacteriseError
 
 TOLERANCE = 0.5e-12
-STEPS = 8
+STEPS = 10
 # bisections of the whole range before some trial tells the two edges apart
 LOCATE_STEPS = 10
 # share of the tolerance by which a trial next to a bracket end stands off from it
