@@ -12,4 +12,10 @@ module ixf_icg_8 (GCLK, CLK, GATE);
       enable <= GATE;
 
   assign GCLK = CLK & enable;
+
+  specify
+    (CLK => GCLK) = (0.178762, 0.176604);
+    $setuphold(posedge CLK, posedge GATE, 0.13947, -0.105705);
+    $setuphold(posedge CLK, negedge GATE, 0.226737, -0.21792);
+  endspecify
 endmodule
