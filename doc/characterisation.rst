@@ -1,9 +1,9 @@
 Characterisation trials
 =======================
 
-The characteriser is not built yet (signoff/pending, ``command:lib`` and
-``characterise:no-transition-trials``). These are the rules its constraint
-trials must follow, from Ixfold architecture (Extraction and
+``ixfold lib`` extracts each cell with ``signoff extract`` and characterises
+the netlist at typ and slow (ixfold/characterise). Its constraint trials
+follow these rules, from Ixfold architecture (Extraction and
 characterisation) and the rows R4 and C1 of doc/design_review.rst.
 
 A setup, hold, recovery or removal trial is judged by what the correct
@@ -29,5 +29,11 @@ transparency. A bare 50% crossing would pass a trial that loses the value
 afterwards.
 
 The search simulates both ends of its range first and stops with an error
-if they do not bracket the edge. It takes at most 8 steps from the
-neighbouring grid point's result and ends with a bracket under 0.5 ps.
+if they do not bracket the edge. It starts from the neighbouring grid
+point's result and ends with a bracket under 0.5 ps. It takes up to 10
+steps per edge, not the 8 of the plan, because the falling-GATE edge of
+ixf_icg_8 at slow is too sharp to close in 8 (signoff/pending,
+``characterise:search-steps``).
+
+Each table runs in one ngspice process driven in pipe mode, and every
+transient analysis counts against a limit of 300 per cell and corner.

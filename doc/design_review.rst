@@ -52,7 +52,11 @@ this project that covers it.
        one ngspice process per table looping with ``alterparam``, searches
        seeded from the neighbouring grid point with at most 8 steps, and
        planted faults only in the central configuration.
-     - Not yet covered. Waits for the characteriser and its analysis limit.
+     - ``tests/test_characterise.py::test_session_stops_one_analysis_past_its_budget``.
+       ``make lib`` prints each corner's count; ixf_icg_8 takes 253
+       analyses at typ and 271 at slow. The search may take up to 10 steps
+       per edge, not 8, and stands in signoff/pending as
+       ``characterise:search-steps``.
    * - R4
      - high
      - A criterion of "the output reaches its rail" puts a clock gate's setup
@@ -63,8 +67,13 @@ this project that covers it.
        measured with ample margin and, for a clock gate, the GCLK high time is
        within 10% of nominal. The search stops with an error unless its range
        brackets the edge.
-     - Not yet covered. Waits for the characteriser and its run on the
-       extracted sg13g2_lgcp_1.
+     - ``tests/test_characterise.py``: a late full pulse, a runt pulse and an
+       unbracketed search must fail. reports/kit_lgcp_check.md runs our
+       characteriser on the extracted sg13g2_lgcp_1: its delays are within
+       8% of the kit's table, its GATE setup is 88.0 ps against 74.5 ps and
+       its hold -47.5 ps against -36.9 ps, both listed there as misses. The
+       arcs check of ``signoff run signoff/central.toml`` passes at setup and
+       30% short of it.
    * - R5
      - high
      - The latch fmax bench toggled GATE with D idle, so Q never moved, every
@@ -74,7 +83,10 @@ this project that covers it.
        search simulates both ends first and stops if 10 MHz fails or 10 GHz
        passes. Every log is read, and a failed measure or a missing value is an
        error.
-     - Not yet covered. Waits for the benches.
+     - ``tests/test_spice.py`` (a failed measure raises),
+       ``tests/test_fmax.py`` (an unbracketed search raises at both ends; the
+       real cell passes a second simulation at its fmax and fails one at 1.1
+       times it). The latch fmax bench is not built yet.
    * - R6
      - medium
      - The style was not part of the cell name, so a sweep wrote nine layouts
@@ -94,7 +106,9 @@ this project that covers it.
      - The Verilog is written from the committed Liberty, never from a fresh
        characterisation. The constraint search ends with a bracket under
        0.5 ps.
-     - Not yet covered. Waits for Liberty and the Verilog writer with delays.
+     - ``tests/test_verilog.py::test_reads_only_the_committed_liberty`` and
+       the rebuilt check of ``signoff run signoff/central.toml``. The search's
+       final bracket is under 0.5 ps.
    * - R8
      - medium
      - With a tie column every four fingers and ties only between groups,
@@ -135,7 +149,9 @@ this project that covers it.
      - Every fault entry names a build that regenerates only the patched
        cell's GDS and CDL (and its Verilog where the patch touches it), with no
        characterisation.
-     - Not yet covered. Waits for the four fault entries.
+     - The faults check of ``signoff run signoff/central.toml`` catches
+       icg_latch_as_and, icg_clk_gate_swapped and output_finger_dropped.
+       ckmux2_select_swapped waits for the clock mux.
    * - R12
      - medium
      - The kit's junction parameters give drain-inner 20 to 30% less junction
@@ -161,9 +177,10 @@ this project that covers it.
      - Where no transition is expected, a trial passes only if the output stays
        within 10% of VDD of its correct rail until the latch reopens (for latch
        hold, counted from GATE closing).
-     - Not yet covered. The rule is part of the trial criteria in
-       doc/characterisation.rst, and the case is listed in signoff/pending
-       until the characteriser is built.
+     - ``tests/test_characterise.py::test_no_transition_trial_by_its_excursion``
+       and ``test_quiet_rule_at_its_limit``: a trial that leaves the rail by
+       12% fails and one by 8% passes. The glitch bench counts the same way
+       (``tests/test_glitch.py``).
    * - C2
      - medium
      - The extraction gives GatPoly no resistance, so a long poly run between

@@ -43,9 +43,20 @@ reports/compare.md sets our cell beside the kit composite, both driven through s
 
 The same generator draws ixf_icg_4 in 10 sites (its bound is 11) and ixf_icg_16 in 23 sites (its bound is 20). Both reuse the drive-8 NAND, and neither is in a sign-off configuration yet.
 
+## Characterisation
+
+`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. For ixf_icg_8, `make lib` at commit f553f77 gave these figures:
+
+| corner | analyses | CLK to GCLK rise / fall (ps) | GATE setup rising / falling (ps) | CLK pin (fF) |
+|---|---|---|---|---|
+| typ | 253 | 178.8 / 176.6 | 139.5 / 226.7 | 9.2 |
+| slow | 271 | 275.1 / 264.9 | 210.8 / 295.3 | 8.9 |
+
+Delays are at a 0.06 ns input slew and 160 fF, setups at 0.2 ns on both pins. Both libraries pass signoff's liberty and arcs checks. The glitch bench sees no pulse while GATE toggles with CLK high, and the fmax bench gives 2403 MHz at typ and 1650 MHz at slow. reports/kit_lgcp_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
+
 ## Status
 
-Built so far are ixf_tap_dh and ixf_icg_8, each with its layout, CDL, LEF and a plain Verilog model without delays, the edge bench and `ixfold compare`. There is no Liberty yet, and the other cells, the characterisation, the glitch and fmax benches, the routed block, the planted faults and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
+Built so far are ixf_tap_dh and ixf_icg_8, with layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches, three planted faults, `ixfold compare` and `ixfold lib`. The other cells, the routed block, the fourth fault and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
 
 ## Set-up
 
@@ -54,7 +65,7 @@ These two commands do all set-up on a fresh machine that has the tools below:
 | command | what it does |
 |---|---|
 | `make install cells` | installs the package with its test extra, then builds the central configuration's cells into build/gds, build/cdl, build/lef and build/verilog |
-| `make install check` | installs, runs the unit tests, builds the cells, runs `signoff run signoff/central.toml` and prints the pending list |
+| `make install check` | installs, runs the unit tests, builds and characterises the cells, runs `signoff run signoff/central.toml` and prints the pending list |
 
 The package needs Python 3.11 and installs gdstk (the layout writer), klayout, click and numpy. We pin no versions, so which versions pip installs is up to pip. The project also needs these tools on the machine:
 
@@ -75,10 +86,11 @@ From the command line:
 
 | command | what it does |
 |---|---|
-| `ixfold cell icg --drive 8 --style drain-inner --out build/` | one clock gate and its views |
+| `ixfold cell icg --drive 8 --style drain-inner --out build/` | one clock gate: its views, its extracted netlist, Liberty at typ (`--corners typ,slow` for both) and Verilog |
+| `ixfold lib --corners typ,slow` | every cell of the central configuration, extracted and characterised, into build/lib |
 | `ixfold cell tap` | the double-height tie cell |
 | `ixfold compare` | ixf_icg_8 beside sg13g2_lgcp_1 with sg13g2_buf_8 after extraction, written to reports/compare.md |
-| `make views` | rebuilds the cells and copies their CDL, LEF and Verilog into views/ |
+| `make views` | characterises the cells, then rebuilds them and copies their Liberty, CDL, LEF and Verilog into views/ |
 | `make template` | reads the kit again and regenerates the template table |
 | `make clean` | removes build/ |
 
