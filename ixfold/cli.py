@@ -12,6 +12,7 @@ import click
 from . import compare as study
 from . import lef as lef_writer
 from .cell import Cell, CellError
+from .characterise.engine import cpu_seconds
 from .characterise.liberty import LibertyError, write_liberty
 from .library import CONFIGS, RELEASE
 from .spice import CORNERS, SpiceError
@@ -98,12 +99,13 @@ def _characterise(cell, corners, netlist, folder, char, jobs):
         def progress(text):
             click.echo(f"{cell.name} at {corner}: {text}")
 
+        start = cpu_seconds()
         try:
             result = cell.characterise(corner, netlist, Path(char) / corner / cell.name, jobs, progress)
             write_liberty(result, Path(folder) / "lib" / corner / f"{cell.name}.lib")
         except (SpiceError, LibertyError) as error:
             raise click.ClickException(f"{cell.name} at {corner}: {error}")
-        click.echo(f"{cell.name} at {corner}: {result.analyses} analyses")
+        click.echo(f"{cell.name} at {corner}: {result.analyses} analyses, {cpu_seconds() - start:.1f} s CPU")
         total += result.analyses
     return total
 
