@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
-from ..library import RELEASE
+from . import release_family
 
 PERIOD = 10e-9
 SLEW = 100e-12
@@ -42,12 +42,7 @@ SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 
 
 def family_of(cell):
-    if cell not in RELEASE:
-        raise spice.SpiceError(f"unknown cell {cell}")
-    family, drive, _ = RELEASE[cell]
-    if family not in FAMILIES:
-        raise spice.SpiceError(f"{cell} is a {family}, which has no edge bench")
-    return FAMILIES[family], drive
+    return release_family(cell, FAMILIES, "edge")
 
 
 def skew(rise, fall):

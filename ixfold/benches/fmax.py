@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import spice
 from ..library import RELEASE
-from . import edges, glitch
+from . import edges, glitch, release_family
 
 LOWEST = 10e6
 HIGHEST = 10e9
@@ -28,15 +28,10 @@ LATCHES = ("dlh", "dll", "dlhr")
 
 
 def family_of(cell):
-    if cell not in RELEASE:
-        raise spice.SpiceError(f"unknown cell {cell}")
-    family, drive, _ = RELEASE[cell]
-    if family in LATCHES:
+    if cell in RELEASE and RELEASE[cell][0] in LATCHES:
         raise spice.SpiceError(f"{cell} is a latch, and the latch fmax bench (its gate pin at f and D at f/2,"
                                " with Q judged over its own period) is not built yet")
-    if family not in edges.FAMILIES:
-        raise spice.SpiceError(f"{cell} is a {family}, which has no fmax bench")
-    return edges.FAMILIES[family], drive
+    return release_family(cell, edges.FAMILIES, "fmax")
 
 
 # search

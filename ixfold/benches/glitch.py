@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..library import RELEASE
-from . import edges
+from . import edges, release_family
 
 ENABLES = (0,) * 8 + (1,) * 8
 TOGGLE_WINDOW = 3e-9
@@ -30,12 +29,7 @@ FAMILIES = {"icg": Family("CLK", "GATE", "GCLK")}
 
 
 def family_of(cell):
-    if cell not in RELEASE:
-        raise spice.SpiceError(f"unknown cell {cell}")
-    family, drive, _ = RELEASE[cell]
-    if family not in FAMILIES:
-        raise spice.SpiceError(f"{cell} is a {family}, which has no glitch bench")
-    return FAMILIES[family], drive
+    return release_family(cell, FAMILIES, "glitch")
 
 
 # waveform reading
