@@ -1,6 +1,6 @@
 # ixf_icg_8 against sg13g2_lgcp_1 + sg13g2_buf_8
 
-Made by `ixfold compare` at commit 3608fc2 (dirty).
+Made by `ixfold compare` at commit 4b6a343.
 
 Both devices were extracted by `signoff extract` and simulated in ngspice with 160 fF on the output. Each clock input is driven through the kit's sg13g2_buf_2 on a supply of its own, from a straight ramp of 100 ps (20-80%) at 100 MHz, with GATE held high.
 
