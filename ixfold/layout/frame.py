@@ -102,6 +102,8 @@ def _tie_strip(canvas, template, width, y, half_height, pieces, crossings):
             if inside and clear:
                 canvas.rect("Cont", x, y - size / 2, x + size, y + size / 2)
             x += template.tie.cont_pitch
+
+
 def _edge(coordinate, cell_edge):
     # the strip runs on into the neighbour at a cell edge, so only a cut needs the enclosure
     return 0.0 if abs(coordinate - cell_edge) < 1e-9 else rule("Cnt.c")

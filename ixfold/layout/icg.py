@@ -270,7 +270,7 @@ def _logic(half, row, a, b, d):
     row.pad(a_center, "middle")
     row.pad(d_pad, "middle", column=d_center)
     bridge = snap(x["s1"] + clear)
-    row.bridge(bridge, bridge)
+    row.pad(bridge, "middle")
     row.wire("middle", bridge, d_pad, pin="CLK")
     half.rect("GatPoly", centers["ck"] - gate / 2, row.middle - poly, bridge, row.middle + size + poly)
     return right["en_rail"][1]

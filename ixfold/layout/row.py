@@ -107,15 +107,6 @@ class LogicRow:
         top = self.p_top + rule("Gat.c") if top is None else top
         self.half.rect("GatPoly", x - gate, self.n_bottom - rule("Gat.c"), x + gate, top)
 
-    def bridge(self, x0, x1):
-        """Poly under a supply strap, joining two pieces of the middle track."""
-        size = rule("Cnt.a")
-        poly = rule("Cnt.d")
-        y = self.middle
-        self.half.rect("GatPoly", x0 - size / 2 - poly, y - poly, x1 + size / 2 + poly, y + size + poly)
-        for x in (x0, x1):
-            self.half.rect("Cont", x - size / 2, y, x + size / 2, y + size)
-
     def strap(self, band, x, to):
         """Contacts in a strip, with Metal1 on to a rail, to tracks, or both ways."""
         metal = rule("M1.a") / 2
@@ -125,8 +116,6 @@ class LogicRow:
         low, high = bottom - cap, top + cap
         targets = to if isinstance(to, (list, tuple)) else [to]
         for target in targets:
-            if target is None:
-                continue
             if target == "rail":
                 if band == "n":
                     low = 0
@@ -152,11 +141,11 @@ class LogicRow:
     def wire(self, track, start, end, pin=None):
         """Metal1 on a track between two points, each a pad centre or (strap centre, STRAP)."""
         y = self.track(track)
-        edges = sorted([_reach(start, -1), _reach(end, 1)]) if _x(start) < _x(end) else \
-            sorted([_reach(end, -1), _reach(start, 1)])
-        self.half.rect("Metal1", edges[0], y, edges[1], y + rule("M1.a"))
+        first, last = sorted((start, end), key=_x)
+        x0, x1 = _reach(first, -1), _reach(last, 1)
+        self.half.rect("Metal1", x0, y, x1, y + rule("M1.a"))
         if pin:
-            self.half.pin(pin, edges[0], y, edges[1], y + rule("M1.a"))
+            self.half.pin(pin, x0, y, x1, y + rule("M1.a"))
 
 
 STRAP = "strap"
