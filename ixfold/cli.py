@@ -2,7 +2,6 @@
 
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,7 +14,7 @@ from .cell import Cell, CellError
 from .characterise.engine import cpu_seconds
 from .characterise.liberty import LibertyError, write_liberty
 from .library import CONFIGS, RELEASE
-from .spice import CORNERS, SpiceError
+from .spice import CORNERS, SpiceError, extract
 from .template import Template, TemplateError
 from .verilog import VerilogError
 
@@ -76,20 +75,10 @@ def _layout(cells, template, folder, verilog=True):
 
 
 def _extract(config, cells, logs, folder, jobs, variables=()):
-    if shutil.which("signoff") is None:
-        raise click.ClickException("signoff is not on PATH")
-    command = ["signoff", "extract", config, *cells, "-j", str(jobs), "--out", str(logs), "--to", str(folder)]
-    for name, value in variables:
-        command += ["-D", f"{name}={value}"]
-    process = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    said = (process.stdout + process.stderr).strip().splitlines()
-    if process.returncode != 0:
-        raise click.ClickException(f"signoff extract failed: {said[-1] if said else 'no output'}")
-    netlists = {cell: Path(folder) / f"{cell}.spice" for cell in cells}
-    for cell, netlist in netlists.items():
-        if not netlist.is_file():
-            raise click.ClickException(f"signoff extract wrote no netlist for {cell}")
-    return netlists
+    try:
+        return extract(config, cells, logs, folder, jobs, variables)
+    except SpiceError as error:
+        raise click.ClickException(str(error))
 
 
 def _characterise(cell, corners, netlist, folder, char, jobs):

@@ -1,7 +1,6 @@
 """Our clock gate against the kit composite it replaces, both driven through a kit buffer."""
 
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -87,15 +86,10 @@ def lef_area(path, cell):
 # extraction
 
 def extract(cells, folder, log_folder):
-    if shutil.which("signoff") is None:
-        raise CompareError("signoff is not on PATH")
-    command = ["signoff", "extract", CONFIG, *cells, "--to", str(folder), "--out", str(log_folder), "-j", "2"]
-    process = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if process.returncode != 0:
-        raise CompareError(f"{' '.join(command)} failed:\n{process.stdout}{process.stderr}")
-    for cell in cells:
-        if not (Path(folder) / f"{cell}.spice").is_file():
-            raise CompareError(f"signoff extract wrote no netlist for {cell}")
+    try:
+        spice.extract(CONFIG, cells, log_folder, folder)
+    except spice.SpiceError as error:
+        raise CompareError(str(error))
 
 
 # bench

@@ -307,3 +307,21 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def extract(config, cells, logs, folder, jobs=2, variables=()):
+    """signoff extract of cells into folder/CELL.spice, its logs in logs; returns the netlists."""
+    if shutil.which("signoff") is None:
+        raise SpiceError("signoff is not on PATH")
+    command = ["signoff", "extract", str(config), *cells, "-j", str(jobs), "--out", str(logs), "--to", str(folder)]
+    for name, value in variables:
+        command += ["-D", f"{name}={value}"]
+    process = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    said = (process.stdout + process.stderr).strip().splitlines()
+    if process.returncode != 0:
+        raise SpiceError(f"signoff extract failed: {said[-1] if said else 'no output'}")
+    netlists = {cell: Path(folder) / f"{cell}.spice" for cell in cells}
+    for cell, netlist in netlists.items():
+        if not netlist.is_file():
+            raise SpiceError(f"signoff extract wrote no netlist for {cell}")
+    return netlists
