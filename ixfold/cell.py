@@ -5,17 +5,19 @@ from pathlib import Path
 from . import lef as lef_writer
 from .characterise.engine import characterise
 from .characterise.liberty import write_liberty
-from .circuits import icg as icg_circuit, tap as tap_circuit
-from .layout import icg as icg_layout, tap as tap_layout
+from .circuits import ckmux2 as ckmux2_circuit, dlh as dlh_circuit, icg as icg_circuit, tap as tap_circuit
+from .layout import ckmux2 as ckmux2_layout, dlh as dlh_layout, icg as icg_layout, tap as tap_layout
 from .layout.stage import STYLES
 from .schematic import write_cdl
 from .verilog import write_verilog
 
 FAMILIES = {
     "icg": (icg_circuit, icg_layout),
+    "dlh": (dlh_circuit, dlh_layout),
+    "ckmux2": (ckmux2_circuit, ckmux2_layout),
     "tap": (tap_circuit, tap_layout),
 }
-PLANNED = ("dlh", "dll", "dlhr", "icgte", "ckmux2")
+PLANNED = ("dll", "dlhr", "icgte")
 DRAWN_STYLES = ("finger", "drain-inner")
 
 
@@ -99,6 +101,14 @@ class Cell:
 
 def icg(template, drive=8, style="drain-inner", name=None):
     return Cell(template, "icg", drive, style, name=name)
+
+
+def dlh(template, drive=4, style="drain-inner", name=None):
+    return Cell(template, "dlh", drive, style, name=name)
+
+
+def ckmux2(template, drive=8, style="drain-inner", name=None):
+    return Cell(template, "ckmux2", drive, style, name=name)
 
 
 def tap(template, name=None):
