@@ -23,13 +23,15 @@ def _group(parent, kind, name, where):
     return found[0]
 
 
-def _timing(pin, related, timing_type, where):
+def _timing(pin, related, timing_type, where, when=None):
     found = [group for group in pin.find("timing")
              if group.attributes.get("related_pin") == [related]
-             and group.attributes.get("timing_type", ["combinational"]) == [timing_type]]
+             and group.attributes.get("timing_type", ["combinational"]) == [timing_type]
+             and (when is None or group.attributes.get("when") == [when])]
     if len(found) != 1:
+        condition = f" when {when}" if when else ""
         raise VerilogError(f"{where}: {len(found)} {timing_type} timing groups of pin {pin.arguments[0]} "
-                           f"against {related}, expected one")
+                           f"against {related}{condition}, expected one")
     return found[0]
 
 
@@ -52,6 +54,24 @@ def _value(timing, table, where, load=None):
     raise VerilogError(f"{where} {table}: the rated load {number(load)} pF is not on its load index")
 
 
+def _width(timing, where):
+    """The one-dimensional rise_constraint at its second slew."""
+    found = timing.find("rise_constraint")
+    if len(found) != 1:
+        raise VerilogError(f"{where}: {len(found)} rise_constraint tables of the pulse width, expected one")
+    try:
+        index_1, index_2, rows = found[0].table()
+    except LibertyError as error:
+        raise VerilogError(f"{where} pulse width: {error}") from None
+    if index_2 is not None or len(index_1) < 2:
+        raise VerilogError(f"{where} pulse width: needs one dimension of at least two points")
+    return rows[0][1]
+
+
+def _delays(timing, where, load):
+    return ", ".join(number(_value(timing, table, where, load)) for table in ("cell_rise", "cell_fall"))
+
+
 def _icg_specify(circuit, liberty):
     where = str(liberty)
     cell = _group(read_liberty(liberty), "cell", circuit.name, where)
@@ -60,8 +80,7 @@ def _icg_specify(circuit, liberty):
     gate = _group(cell, "pin", "GATE", where)
     setup = _timing(gate, "CLK", "setup_rising", where)
     hold = _timing(gate, "CLK", "hold_rising", where)
-    rise, fall = (number(_value(arc, table, where, load)) for table in ("cell_rise", "cell_fall"))
-    lines = [f"    (CLK => GCLK) = ({rise}, {fall});"]
+    lines = [f"    (CLK => GCLK) = ({_delays(arc, where, load)});"]
     for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
         limits = (number(_value(timing, table, where)) for timing in (setup, hold))
         lines.append(f"    $setuphold(posedge CLK, {edge} GATE, {', '.join(limits)});")
@@ -90,11 +109,82 @@ def _icg(circuit, liberty):
     )
 
 
+def _latch_specify(circuit, liberty):
+    where = str(liberty)
+    cell = _group(read_liberty(liberty), "cell", circuit.name, where)
+    load = circuit.drive * RATED_LOAD
+    output = _group(cell, "pin", "Q", where)
+    data = _group(cell, "pin", "D", where)
+    gate = _group(cell, "pin", "GATE", where)
+    setup = _timing(data, "GATE", "setup_falling", where)
+    hold = _timing(data, "GATE", "hold_falling", where)
+    lines = [
+        f"    (D => Q) = ({_delays(_timing(output, 'D', 'combinational', where), where, load)});",
+        f"    (posedge GATE => (Q +: D)) = ({_delays(_timing(output, 'GATE', 'rising_edge', where), where, load)});",
+    ]
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        limits = (number(_value(timing, table, where)) for timing in (setup, hold))
+        lines.append(f"    $setuphold(negedge GATE, {edge} D, {', '.join(limits)});")
+    width = _width(_timing(gate, "GATE", "min_pulse_width", where), where)
+    lines.append(f"    $width(posedge GATE, {number(width)});")
+    return lines
+
+
+def _latch(circuit, liberty):
+    return (
+        f"module {circuit.name} (Q, D, GATE);\n"
+        "  output Q;\n"
+        "  input D;\n"
+        "  input GATE;\n"
+        "  reg Q;\n"
+        "\n"
+        "  // transparent while GATE is high\n"
+        "  always @(D or GATE)\n"
+        "    if (GATE)\n"
+        "      Q <= D;\n"
+        "\n"
+        "  specify\n"
+        + "".join(line + "\n" for line in _latch_specify(circuit, liberty))
+        + "  endspecify\n"
+        "endmodule\n"
+    )
+
+
+def _mux_specify(circuit, liberty):
+    where = str(liberty)
+    cell = _group(read_liberty(liberty), "cell", circuit.name, where)
+    load = circuit.drive * RATED_LOAD
+    output = _group(cell, "pin", "X", where)
+    lines = [f"    ({pin} => X) = ({_delays(_timing(output, pin, 'combinational', where), where, load)});"
+             for pin in ("A0", "A1")]
+    for when, condition in (("A0&!A1", "A0 & !A1"), ("!A0&A1", "!A0 & A1")):
+        timing = _timing(output, "S", "combinational", where, when)
+        lines.append(f"    if ({condition}) (S => X) = ({_delays(timing, where, load)});")
+    return lines
+
+
+def _mux(circuit, liberty):
+    return (
+        f"module {circuit.name} (X, A0, A1, S);\n"
+        "  output X;\n"
+        "  input A0;\n"
+        "  input A1;\n"
+        "  input S;\n"
+        "\n"
+        "  assign X = S ? A1 : A0;\n"
+        "\n"
+        "  specify\n"
+        + "".join(line + "\n" for line in _mux_specify(circuit, liberty))
+        + "  endspecify\n"
+        "endmodule\n"
+    )
+
+
 def _tap(circuit, liberty):
     return f"module {circuit.name} ();\nendmodule\n"
 
 
-WRITERS = {"icg": _icg, "tap": _tap}
+WRITERS = {"icg": _icg, "dlh": _latch, "ckmux2": _mux, "tap": _tap}
 
 
 def verilog_text(circuit, liberty=None):

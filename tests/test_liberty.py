@@ -145,7 +145,7 @@ def _first_arc(figures):
     (lambda f: setattr(f.constraints[0], "timing_type", "setup"), "timing_type"),
     (lambda f: setattr(_first_arc(f), "related_pin", "CK"), "pin CK"),
     (lambda f: f.pins.pop(2), "pin GATE"),
-    (lambda f: setattr(f, "family", "dlh"), "family 'dlh'"),
+    (lambda f: setattr(f, "family", "nokit"), "family 'nokit'"),
     (lambda f: setattr(f, "area", 0.0), "area 0.0"),
 ])
 def test_garbled_figures_raise(spoil, message):

@@ -136,13 +136,17 @@ def _budget():
 
 # delay arc: delays, slews and energy per output transition
 
-def _arc_point(run, setting, slew, load):
-    recipe, vdd = setting.recipe, setting.vdd
-    arc = recipe.arc
+def _arc_point(run, setting, slew, load, arc=None, held_levels=None):
+    """One point of a combinational arc: the related pin rises, then falls, the rest held."""
+    vdd = setting.vdd
+    arc = arc or setting.recipe.arc
+    held_levels = arc.held if held_levels is None else held_levels
+    positive = arc.timing_sense == "positive_unate"
+    first, second = ("rise", "fall") if positive else ("fall", "rise")
     ramp = full_ramp(slew)
     half = ramp + SETTLE + ramp
     rise_start, fall_start, stop = START, START + half, START + 2 * half
-    waves = {pin: held(level, vdd) for pin, level in arc.held.items()}
+    waves = {pin: held(level, vdd) for pin, level in held_levels.items()}
     waves[arc.related_pin] = pulse(rise_start, ramp, half, vdd)
     related, output = arc.related_pin.lower(), arc.pin.lower()
     middle, low, high = (vdd * share for share in (spice.DELAY_THRESHOLD, spice.SLEW_LOW, spice.SLEW_HIGH))
@@ -150,23 +154,89 @@ def _arc_point(run, setting, slew, load):
         alter_inputs(waves),
         f"alter cload = {load:.6g}",
         f"tran {MAX_STEP:.6g} {stop:.9g}",
-        f"meas tran cell_rise trig v({related}) val={middle:.6g} rise=1 targ v({output}) val={middle:.6g} rise=1",
-        f"meas tran rise_transition trig v({output}) val={low:.6g} rise=1 targ v({output}) val={high:.6g} rise=1",
-        f"meas tran cell_fall trig v({related}) val={middle:.6g} fall=1 targ v({output}) val={middle:.6g} fall=1",
-        f"meas tran fall_transition trig v({output}) val={high:.6g} fall=1 targ v({output}) val={low:.6g} fall=1",
-        f"meas tran v_high find v({output}) at={fall_start:.9g}",
-        f"meas tran v_low find v({output}) at={stop - QUIET_WINDOW / 2:.9g}",
+        f"meas tran cell_{first} trig v({related}) val={middle:.6g} rise=1 targ v({output}) val={middle:.6g} {first}=1",
+        _transition(output, first, low, high),
+        f"meas tran cell_{second} trig v({related}) val={middle:.6g} fall=1 "
+        f"targ v({output}) val={middle:.6g} {second}=1",
+        _transition(output, second, low, high),
+        f"meas tran v_middle find v({output}) at={fall_start:.9g}",
+        f"meas tran v_end find v({output}) at={stop - QUIET_WINDOW / 2:.9g}",
     ]
     commands += _charge_measures(related, (rise_start, fall_start, stop))
-    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "v_high", "v_low",
+    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "v_middle", "v_end",
              "q_rise", "q_fall", "i_high", "i_low", "pin_rise", "pin_fall"]
     result = run("\n".join(commands), expect=names)
     values = {name: result[name] for name in names}
-    if values["v_high"] < (1 - SETTLED) * vdd or values["v_low"] > SETTLED * vdd:
+    settled = (values["v_middle"], values["v_end"]) if positive else (values["v_end"], values["v_middle"])
+    if settled[0] < (1 - SETTLED) * vdd or settled[1] > SETTLED * vdd:
         raise CharacteriseError(f"{arc.pin} has not settled within a half period at slew {slew:.3g} s "
-                                f"and load {load:.3g} F: {values['v_high']:.4g} V high, {values['v_low']:.4g} V low")
-    rise_energy, fall_energy = _energies(values, (rise_start, fall_start, stop), vdd)
+                                f"and load {load:.3g} F: {settled[0]:.4g} V high, {settled[1]:.4g} V low")
+    first_energy, second_energy = _energies(values, (rise_start, fall_start, stop), vdd)
+    rise_energy, fall_energy = (first_energy, second_energy) if positive else (second_energy, first_energy)
     return values, rise_energy - load * vdd ** 2, fall_energy
+
+
+def _transition(output, edge, low, high):
+    start, end = (low, high) if edge == "rise" else (high, low)
+    return (f"meas tran {edge}_transition trig v({output}) val={start:.6g} {edge}=1 "
+            f"targ v({output}) val={end:.6g} {edge}=1")
+
+
+def _clocked_point(run, setting, slew, load, arc):
+    """One point of a latch's gate arc: the gate opens onto data that changed while it was closed.
+
+    GATE starts high with D low, closes, D rises, GATE opens (Q rises), closes, D falls and
+    GATE opens again (Q falls). GATE's edges take the table's slew and D's the fastest one.
+    """
+    recipe, vdd = setting.recipe, setting.vdd
+    ramp, data_ramp = full_ramp(slew), full_ramp(SLEWS[0])
+    gap = SETTLE / 2
+    close_1 = START
+    data_1 = close_1 + ramp + gap
+    open_1 = data_1 + data_ramp + gap
+    close_2 = open_1 + ramp + SETTLE
+    data_2 = close_2 + ramp + gap
+    open_2 = data_2 + data_ramp + gap
+    stop = open_2 + ramp + SETTLE
+    waves = {
+        arc.related_pin: [(0, vdd), (close_1, vdd), (close_1 + ramp, 0), (open_1, 0), (open_1 + ramp, vdd),
+                          (close_2, vdd), (close_2 + ramp, 0), (open_2, 0), (open_2 + ramp, vdd)],
+        recipe.data: [(0, 0), (data_1, 0), (data_1 + data_ramp, vdd), (data_2, vdd), (data_2 + data_ramp, 0)],
+    }
+    gate, output = arc.related_pin.lower(), arc.pin.lower()
+    middle, low, high = (vdd * share for share in (spice.DELAY_THRESHOLD, spice.SLEW_LOW, spice.SLEW_HIGH))
+    window = QUIET_WINDOW
+    commands = [
+        alter_inputs(waves),
+        f"alter cload = {load:.6g}",
+        f"tran {MAX_STEP:.6g} {stop:.9g}",
+        f"meas tran cell_rise trig v({gate}) val={middle:.6g} rise=1 targ v({output}) val={middle:.6g} rise=1",
+        _transition(output, "rise", low, high),
+        f"meas tran cell_fall trig v({gate}) val={middle:.6g} rise=2 targ v({output}) val={middle:.6g} fall=1",
+        _transition(output, "fall", low, high),
+        f"meas tran v_held find v({output}) at={open_1:.9g}",
+        f"meas tran v_high find v({output}) at={close_2:.9g}",
+        f"meas tran v_low find v({output}) at={stop - window / 2:.9g}",
+        f"meas tran q_rise integ i(vdd) from={open_1:.9g} to={close_2:.9g}",
+        f"meas tran q_fall integ i(vdd) from={open_2:.9g} to={stop:.9g}",
+        f"meas tran i_high avg i(vdd) from={close_2 - window:.9g} to={close_2:.9g}",
+        f"meas tran i_low avg i(vdd) from={stop - window:.9g} to={stop:.9g}",
+        f"meas tran pin_rise integ i(v{gate}) from={open_1:.9g} to={close_2:.9g}",
+        f"meas tran pin_fall integ i(v{gate}) from={close_2:.9g} to={data_2:.9g}",
+    ]
+    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "v_held", "v_high", "v_low",
+             "q_rise", "q_fall", "i_high", "i_low", "pin_rise", "pin_fall"]
+    result = run("\n".join(commands), expect=names)
+    values = {name: result[name] for name in names}
+    if values["v_held"] > SETTLED * vdd:
+        raise CharacteriseError(f"{arc.pin} is at {values['v_held']:.4g} V after {recipe.data} rose with "
+                                f"{arc.related_pin} low; the latch does not hold")
+    if values["v_high"] < (1 - SETTLED) * vdd or values["v_low"] > SETTLED * vdd:
+        raise CharacteriseError(f"{arc.pin} has not settled after {arc.related_pin} opened at slew {slew:.3g} s "
+                                f"and load {load:.3g} F: {values['v_high']:.4g} V high, {values['v_low']:.4g} V low")
+    rise = -vdd * (values["q_rise"] - values["i_high"] * (close_2 - open_1))
+    fall = -vdd * (values["q_fall"] - values["i_low"] * (stop - open_2))
+    return values, rise - load * vdd ** 2, fall
 
 
 def _charge_measures(pin, times):
@@ -199,52 +269,94 @@ def _pin_capacitance(values, pin, vdd):
     return rise, fall
 
 
-def arc_job(setting):
+def _slower(points):
+    """Per output edge, the side state whose delay is larger: its delay, slew and energy."""
+    values, rise_energy, fall_energy = points[0]
+    values = dict(values)
+    for other, other_rise, other_fall in points[1:]:
+        if other["cell_rise"] > values["cell_rise"]:
+            values["cell_rise"], values["rise_transition"], rise_energy = (
+                other["cell_rise"], other["rise_transition"], other_rise)
+        if other["cell_fall"] > values["cell_fall"]:
+            values["cell_fall"], values["fall_transition"], fall_energy = (
+                other["cell_fall"], other["fall_transition"], other_fall)
+    return values, rise_energy, fall_energy
+
+
+def arc_job(setting, arc=None):
     recipe, vdd = setting.recipe, setting.vdd
+    arc = arc or recipe.arc
     loads = recipes.loads(setting.drive)
     rated = recipes.rated_load(setting.drive)
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     tables = {name: [] for name in (*names, "rise_power", "fall_power")}
-    with session(setting, "arc_" + recipe.arc.related_pin.lower(), loads[0]) as run:
+    with session(setting, arc.key, loads[0]) as run:
         for index, slew in enumerate(SLEWS):
             rows = {name: [] for name in tables}
             for load in loads:
-                values, rise_energy, fall_energy = _arc_point(run.send, setting, slew, load)
+                if arc.timing_type == "rising_edge":
+                    points = [_clocked_point(run.send, setting, slew, load, arc)]
+                else:
+                    points = [_arc_point(run.send, setting, slew, load, arc, levels)
+                              for levels in (arc.held, *arc.sides)]
+                if index == PIN_SLEW and load == rated:
+                    capacitance = _pin_capacitance(points[0][0], arc.related_pin, vdd)
+                values, rise_energy, fall_energy = _slower(points)
                 for name in names:
                     rows[name].append(float(values[name]) * 1e9)
                 rows["rise_power"].append(float(rise_energy) * 1e12)
                 rows["fall_power"].append(float(fall_energy) * 1e12)
-                if index == PIN_SLEW and load == rated:
-                    capacitance = _pin_capacitance(values, recipe.arc.related_pin, vdd)
             for name in tables:
                 tables[name].append(rows[name])
         analyses = run.transients
     index_1, index_2 = [slew * 1e9 for slew in SLEWS], [load * 1e12 for load in loads]
-    arc = model.Arc(
-        pin=recipe.arc.pin,
-        related_pin=recipe.arc.related_pin,
-        timing_sense=recipe.arc.timing_sense,
+    found = model.Arc(
+        pin=arc.pin,
+        related_pin=arc.related_pin,
+        timing_sense=arc.timing_sense,
         **{name: model.Table(index_1, values, index_2) for name, values in tables.items()},
+        when=arc.when,
+        timing_type=arc.timing_type,
     )
-    return {"arc": arc, "capacitance": {recipe.arc.related_pin: capacitance}, "analyses": analyses}
+    return {"arc": found, "capacitance": {arc.related_pin: capacitance}, "analyses": analyses}
 
 
 # input energy with the outputs held
 
-def input_energy_job(setting, entry):
+def _preset(entry, vdd):
+    """Waves of the preset levels up to the preset's end, and the time that the measured runs are shifted by."""
+    if not entry.preset:
+        return {}, 0.0
+    ramp = full_ramp(SLEWS[0])
+    offset = LEAKAGE_OPEN + ramp
+    waves = {pin: [(0, level * vdd), (LEAKAGE_OPEN, level * vdd)] for pin, level in entry.preset.items()}
+    return waves, offset
+
+
+def _shifted(points, offset):
+    if not offset:
+        return points
+    return [(offset, points[0][1])] + [(time + offset, value) for time, value in points if time > 0]
+
+
+def input_energy_job(setting, entry, table=None):
     recipe, vdd = setting.recipe, setting.vdd
     rises, falls = [], []
-    with session(setting, f"energy_{entry.pin.lower()}", recipes.rated_load(setting.drive)) as run:
+    preset, offset = _preset(entry, vdd)
+    with session(setting, table or f"energy_{entry.pin.lower()}", recipes.rated_load(setting.drive)) as run:
         for index, slew in enumerate(SLEWS):
             ramp = full_ramp(slew)
             half = ramp + SETTLE + ramp
-            times = (START, START + half, START + 2 * half)
+            times = tuple(time + offset for time in (START, START + half, START + 2 * half))
             waves = {pin: held(level, vdd) for pin, level in entry.held.items()}
             waves[entry.pin] = pulse(START, ramp, half, vdd)
+            for pin, points in waves.items():
+                if pin in preset:
+                    waves[pin] = preset[pin] + _shifted(points, offset)
             output = recipe.output.lower()
             commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {times[2]:.9g}",
-                        f"meas tran out_peak max v({output}) from=0 to={times[2]:.9g}",
-                        f"meas tran out_dip min v({output}) from=0 to={times[2]:.9g}",
+                        f"meas tran out_peak max v({output}) from={offset:.9g} to={times[2]:.9g}",
+                        f"meas tran out_dip min v({output}) from={offset:.9g} to={times[2]:.9g}",
                         *_charge_measures(entry.pin.lower(), times)]
             names = ["out_peak", "out_dip", "q_rise", "q_fall", "i_high", "i_low", "pin_rise", "pin_fall"]
             result = run.send("\n".join(commands), expect=names)
@@ -270,6 +382,8 @@ def when(levels):
 
 
 def leakage_job(setting):
+    if setting.recipe.leakage is not None:
+        return state_leakage_job(setting)
     recipe, vdd = setting.recipe, setting.vdd
     found = []
     output = recipe.output.lower()
@@ -300,10 +414,47 @@ def leakage_job(setting):
     return {"leakage": sorted(found, key=lambda entry: entry.when), "analyses": analyses}
 
 
+def state_leakage_job(setting):
+    """Leakage from the recipe's runs, each holding one state and then, where given, a second."""
+    recipe, vdd = setting.recipe, setting.vdd
+    output = recipe.output.lower()
+    found = {}
+    ramp = full_ramp(SLEWS[0])
+    with session(setting, "leakage", recipes.rated_load(setting.drive)) as run:
+        for entry in recipe.leakage:
+            after = entry.after or entry.levels
+            waves = {pin: [(0, level * vdd), (LEAKAGE_OPEN, level * vdd), (LEAKAGE_OPEN + ramp, after[pin] * vdd)]
+                     for pin, level in entry.levels.items()}
+            commands = [
+                alter_inputs(waves),
+                f"tran {LEAKAGE_OPEN:.6g} {LEAKAGE_STOP:.6g}",
+                f"meas tran i_first avg i(vdd) from=0 to={LEAKAGE_OPEN:.9g}",
+                f"meas tran v_first find v({output}) at={LEAKAGE_OPEN * 0.99:.9g}",
+                f"meas tran i_after avg i(vdd) from={LEAKAGE_STOP / 2:.9g} to={LEAKAGE_STOP:.9g}",
+                f"meas tran v_after find v({output}) at={LEAKAGE_STOP * 0.99:.9g}",
+            ]
+            values = run.send("\n".join(commands), expect=["i_first", "v_first", "i_after", "v_after"])
+            states = [(entry.when, entry.output, values["i_first"], values["v_first"])]
+            if entry.after:
+                states.append((entry.after_when, entry.after_output, values["i_after"], values["v_after"]))
+            for when_text, level, current, voltage in states:
+                if abs(voltage - level * vdd) > trials.QUIET * vdd:
+                    raise CharacteriseError(f"{recipe.output} is at {voltage:.4g} V in state {when_text}, "
+                                            f"not at {level * vdd:.4g} V")
+                power = -current * vdd * 1e12
+                if not power > 0:
+                    raise CharacteriseError(f"leakage in state {when_text} is {power:.4g} pW")
+                found.setdefault(when_text, model.Leakage(when_text, float(power)))
+        analyses = run.transients
+    return {"leakage": sorted(found.values(), key=lambda entry: entry.when), "analyses": analyses}
+
+
 # setup and hold: both edges of each experiment over the constraint grid
 
 class ExperimentRuns:
     """Trials of one experiment at the slews last set, judged by the trial rules."""
+
+    reference_each_point = False
 
     def __init__(self, setting, experiment, run):
         self.setting = setting
@@ -364,6 +515,64 @@ class ExperimentRuns:
         return -(self.clock_high + self.data_ramp / 2)
 
 
+class LatchRuns(ExperimentRuns):
+    """Trials of a latch: GATE closes (falls) while D moves from its old level to the new one.
+
+    Q's delay is taken from D's edge, since an early D passes while the latch is still open,
+    so the nominal delay is taken again at each data slew.
+    """
+
+    reference_each_point = True
+
+    @property
+    def margin(self):
+        return self.data_ramp + SETTLE
+
+    def waves(self, u):
+        vdd = self.setting.vdd
+        recipe = self.setting.recipe
+        clock_ramp, data_ramp = self.clock_ramp, self.data_ramp
+        lead = self.experiment.lead * (self.margin if u is None else u)
+        edge = START + max(clock_ramp / 2, lead + data_ramp / 2)
+        data_edge = edge - lead
+        before, after = (0, vdd) if self.experiment.edge == "rise" else (vdd, 0)
+        waves = {
+            recipe.clock: [(0, vdd), (edge - clock_ramp / 2, vdd), (edge + clock_ramp / 2, 0)],
+            recipe.data: [(0, before), (data_edge - data_ramp / 2, before), (data_edge + data_ramp / 2, after)],
+        }
+        return waves, edge + self.clock_high + clock_ramp / 2 + TAIL
+
+    def observe(self, u):
+        recipe = self.setting.recipe
+        names = [recipe.clock.lower(), recipe.data.lower(), recipe.output.lower()]
+        waves, stop = self.waves(u)
+        commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
+                    "wrdata " + TRIAL_FILE + " " + " ".join(f"v({name})" for name in names)]
+        path = Path(self.run.folder) / TRIAL_FILE
+        path.unlink(missing_ok=True)
+        self.run.send("\n".join(commands))
+        wave = trials.Waveform.read(path, names)
+        return trials.observe_latch(wave, *names, self.experiment.edge == "rise", self.setting.vdd)
+
+    def reference(self):
+        seen = self.observe(None)
+        if seen.delay is None or not seen.held:
+            raise CharacteriseError(f"{self.setting.recipe.output} does not follow "
+                                    f"{self.setting.recipe.data} with ample margin")
+        self.nominal = trials.Nominal(seen.delay)
+        return self.nominal
+
+    def trial(self, u):
+        seen = self.observe(u)
+        push = None if seen.delay is None else seen.delay - self.nominal.delay
+        share = None if push is None else push / self.nominal.delay
+        return search.Trial(u, trials.quiet(seen, self.setting.vdd), trials.punctual_latch(seen, self.nominal),
+                            push, share, None, seen.excursion / self.setting.vdd)
+
+
+RUNS = {"clock_gate": ExperimentRuns, "latch": LatchRuns}
+
+
 def _prediction(found, i, j, ramps):
     """Centre and half-width of a search range from the neighbouring grid points' results.
 
@@ -400,12 +609,14 @@ def experiment_job(setting, experiment):
     ramps = ([full_ramp(slew) for slew in CONSTRAINT_SLEWS],) * 2
     most = 0
     with session(setting, experiment.key, recipes.rated_load(setting.drive)) as run:
-        runs = ExperimentRuns(setting, experiment, run)
+        runs = RUNS[setting.recipe.kind](setting, experiment, run)
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
             runs.slews(CONSTRAINT_SLEWS[0], clock_slew)
             nominal = runs.reference()
             for i, data_slew in enumerate(CONSTRAINT_SLEWS):
                 runs.slews(data_slew, clock_slew)
+                if i and runs.reference_each_point:
+                    runs.reference()
                 if i == 0 and j == 0:
                     edges = _first_search(runs, experiment, nominal)
                 else:
@@ -432,6 +643,93 @@ def experiment_job(setting, experiment):
     return {"constraints": found, "analyses": analyses, "note": f"at most {most} steps for an edge"}
 
 
+# least high pulse on the latch's gate that writes it
+
+PULSE_STEPS = 14
+
+
+def pulse_wave(start, ramp, width, vdd):
+    """A pulse whose 50% points lie width apart; narrower than one ramp it is a triangle below VDD."""
+    if width >= ramp:
+        return [(0, 0), (start, 0), (start + ramp, vdd), (start + width, vdd), (start + width + ramp, 0)]
+    apex = (width + ramp) / 2
+    return [(0, 0), (start, 0), (start + apex, vdd * apex / ramp), (start + 2 * apex, 0)]
+
+
+class PulseRuns:
+    """Trials of one GATE pulse onto a D that changed while the latch was closed."""
+
+    def __init__(self, setting, run, slew):
+        self.setting = setting
+        self.run = run
+        self.ramp = full_ramp(slew)
+        self.longest = self.ramp + SETTLE
+        self.nominal = None
+
+    def observe(self, width):
+        recipe, vdd = self.setting.recipe, self.setting.vdd
+        ramp, data_ramp = self.ramp, full_ramp(SLEWS[0])
+        data_edge = START + ramp + SETTLE / 2
+        opening = data_edge + data_ramp + SETTLE / 2
+        stop = opening + self.longest + 2 * ramp + TAIL
+        gate = pulse_wave(opening, ramp, width, vdd)
+        waves = {
+            recipe.clock: [(0, vdd), (START, vdd), (START + ramp, 0)] + [point for point in gate if point[0] > START + ramp],
+            recipe.data: [(0, 0), (data_edge, 0), (data_edge + data_ramp, vdd)],
+        }
+        names = [recipe.clock.lower(), recipe.output.lower()]
+        commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
+                    "wrdata " + TRIAL_FILE + " " + " ".join(f"v({name})" for name in names)]
+        path = Path(self.run.folder) / TRIAL_FILE
+        path.unlink(missing_ok=True)
+        self.run.send("\n".join(commands))
+        wave = trials.Waveform.read(path, names)
+        middle = vdd * spice.DELAY_THRESHOLD
+        output = wave.signals[names[1]]
+        held = abs(float(output[-1]) - vdd) <= trials.QUIET * vdd
+        opened = trials.crossing(wave.time, wave.signals[names[0]], middle, opening, True)
+        passed = trials.crossing(wave.time, output, middle, opening, True)
+        if opened is None or passed is None:
+            return trials.LatchObservation(0.0, None, held)
+        return trials.LatchObservation(0.0, passed - opened, held)
+
+    def passes(self, width):
+        return trials.punctual_latch(self.observe(width), self.nominal)
+
+    def search(self):
+        """Bisects between a triangle that peaks at a quarter of VDD and the longest pulse."""
+        seen = self.observe(self.longest)
+        if seen.delay is None or not seen.held:
+            raise CharacteriseError(f"a {self.longest * 1e9:.3g} ns pulse does not write the latch")
+        self.nominal = trials.Nominal(seen.delay)
+        low, high = -self.ramp / 2, self.longest
+        if self.passes(low):
+            raise CharacteriseError(f"a pulse that peaks at a quarter of VDD writes the latch")
+        steps = 0
+        while high - low > search.TOLERANCE:
+            if steps == PULSE_STEPS:
+                raise CharacteriseError(f"the pulse width search is {(high - low) * 1e12:.3g} ps open "
+                                        f"after {PULSE_STEPS} steps")
+            middle = (low + high) / 2
+            if self.passes(middle):
+                high = middle
+            else:
+                low = middle
+            steps += 1
+        return high
+
+
+def pulse_width_job(setting):
+    pin = setting.recipe.pulse_width
+    widths = []
+    with session(setting, f"pulse_{pin.lower()}", recipes.rated_load(setting.drive)) as run:
+        for slew in CONSTRAINT_SLEWS:
+            widths.append(float(PulseRuns(setting, run, slew).search()) * 1e9)
+        analyses = run.transients
+    table = model.Table([slew * 1e9 for slew in CONSTRAINT_SLEWS], widths)
+    return {"pulse_width": model.PulseWidth(pin, table), "analyses": analyses}
+
+
 # single points, for checks against other tables
 
 def delay_point(setting, slew, load, table):
@@ -445,10 +743,12 @@ def delay_point(setting, slew, load, table):
 def constraint_point(setting, experiment, data_slew, clock_slew, table):
     """Both edges of an experiment at one pair of slews, searched as a grid point with no neighbour."""
     with session(setting, table, recipes.rated_load(setting.drive)) as run:
-        runs = ExperimentRuns(setting, experiment, run)
+        runs = RUNS[setting.recipe.kind](setting, experiment, run)
         runs.slews(CONSTRAINT_SLEWS[0], clock_slew)
         nominal = runs.reference()
         runs.slews(data_slew, clock_slew)
+        if runs.reference_each_point:
+            nominal = runs.reference()
         return _first_search(runs, experiment, nominal), nominal, run.transients
 
 
@@ -456,9 +756,16 @@ def constraint_point(setting, experiment, data_slew, clock_slew, table):
 
 def _jobs(setting):
     recipe = setting.recipe
-    listed = [("arc", arc_job, (setting,)), ("leakage", leakage_job, (setting,))]
-    listed += [(f"energy {entry.pin}", input_energy_job, (setting, entry)) for entry in recipe.input_energy]
+    listed = [(arc.key, arc_job, (setting, arc)) for arc in recipe.arcs]
+    listed.append(("leakage", leakage_job, (setting,)))
+    for index, entry in enumerate(recipe.input_energy):
+        table = f"energy_{entry.pin.lower()}"
+        if any(other.pin == entry.pin for other in recipe.input_energy[:index]):
+            table += f"_{index}"
+        listed.append((table, input_energy_job, (setting, entry, table)))
     listed += [(experiment.key, experiment_job, (setting, experiment)) for experiment in recipe.experiments]
+    if recipe.pulse_width:
+        listed.append(("pulse", pulse_width_job, (setting,)))
     return listed
 
 
@@ -495,9 +802,13 @@ def _run_all(listed, jobs, limit, progress):
 
 def _assemble(setting, area, results, analyses):
     recipe = setting.recipe
+    listed = [name for name, _, _ in _jobs(setting)]
+
+    # a pin measured by several runs takes the first in job order, whichever finished first
     charges = {}
-    for result in results.values():
-        charges.update(result.get("capacitance", {}))
+    for name in listed:
+        for pin, value in results[name].get("capacitance", {}).items():
+            charges.setdefault(pin, value)
     pins = []
     for pin in recipe.inputs:
         if pin not in charges:
@@ -525,10 +836,11 @@ def _assemble(setting, area, results, analyses):
         corner=corner,
         area=area,
         pins=pins,
-        arcs=[results["arc"]["arc"]],
+        arcs=[results[arc.key]["arc"] for arc in recipe.arcs],
         constraints=constraint_list,
-        input_power=[results[f"energy {entry.pin}"]["input_power"] for entry in recipe.input_energy],
+        input_power=[results[name]["input_power"] for name in listed if name.startswith("energy_")],
         leakage=results["leakage"]["leakage"],
+        pulse_widths=[results["pulse"]["pulse_width"]] if recipe.pulse_width else [],
         analyses=analyses,
     )
 

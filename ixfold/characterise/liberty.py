@@ -56,7 +56,26 @@ CLOCK_GATE = {
         "GCLK": ["clock_gate_out_pin : true;", 'state_function : "CLK * int_GATE";'],
     },
 }
-FAMILIES = {"icg": CLOCK_GATE}
+LATCH = {
+    "cell": [],
+    "groups": [
+        "latch (IQ,IQN) {",
+        '  data_in : "D";',
+        '  enable : "GATE";',
+        "}",
+    ],
+    "pins": {
+        "GATE": ["clock : true;"],
+        "Q": ['function : "IQ";'],
+    },
+}
+CLOCK_MUX = {
+    "cell": [],
+    "groups": [],
+    "pins": {"X": ['function : "(!S*A0)+(S*A1)";']},
+}
+FAMILIES = {"icg": CLOCK_GATE, "dlh": LATCH, "ckmux2": CLOCK_MUX}
+ARC_TYPES = ("combinational", "rising_edge")
 
 
 class LibertyError(ValueError):
@@ -152,6 +171,8 @@ def _tables(characterised):
                   ("power", arc.rise_power), ("power", arc.fall_power)]
     for constraint in characterised.constraints:
         found += [("constraint", constraint.rise_constraint), ("constraint", constraint.fall_constraint)]
+    for width in characterised.pulse_widths:
+        found.append(("constraint", width.rise_constraint))
     for power in characterised.input_power:
         found += [("passive", power.rise_power), ("passive", power.fall_power)]
     return found
@@ -209,6 +230,10 @@ def _pin(characterised, pin, extras):
         if arc.timing_sense not in SENSES:
             raise LibertyError(f"{at}: timing_sense {arc.timing_sense!r} is not one of {', '.join(SENSES)}")
         body = [f'related_pin : "{arc.related_pin}";', f"timing_sense : {arc.timing_sense};"]
+        if arc.timing_type not in ARC_TYPES:
+            raise LibertyError(f"{at}: timing_type {arc.timing_type!r} is not one of {', '.join(ARC_TYPES)}")
+        if arc.timing_type != "combinational":
+            body.append(f"timing_type : {arc.timing_type};")
         if arc.when:
             body.append(f'when : "{arc.when}";')
         for group, table in (("cell_rise", arc.cell_rise), ("rise_transition", arc.rise_transition),
@@ -234,6 +259,14 @@ def _pin(characterised, pin, extras):
         body += _table(f"{at} fall_constraint", "fall_constraint", "constraint", constraint.fall_constraint)
         lines += _indent(["timing () {", *_indent(body), "}"])
 
+    for width in characterised.pulse_widths:
+        if width.pin != pin.name:
+            continue
+        at = f"{where} min_pulse_width"
+        body = [f'related_pin : "{width.pin}";', "timing_type : min_pulse_width;"]
+        body += _table(f"{at} rise_constraint", "rise_constraint", "constraint", width.rise_constraint)
+        lines += _indent(["timing () {", *_indent(body), "}"])
+
     for power in characterised.input_power:
         if power.pin != pin.name:
             continue
@@ -253,7 +286,8 @@ def _cell(characterised):
     if not characterised.area or characterised.area <= 0:
         raise LibertyError(f"{name}: area {characterised.area!r} is not positive")
     known = {pin.name for pin in characterised.pins}
-    named = [item.pin for item in [*characterised.arcs, *characterised.constraints, *characterised.input_power]]
+    named = [item.pin for item in [*characterised.arcs, *characterised.constraints, *characterised.input_power,
+                                   *characterised.pulse_widths]]
     named += [item.related_pin for item in [*characterised.arcs, *characterised.constraints]]
     named += list(family["pins"])
     for pin in named:

@@ -29,6 +29,7 @@ class Arc:
     rise_power: Table
     fall_power: Table
     when: str = ""
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -40,6 +41,14 @@ class Constraint:
     timing_type: str
     rise_constraint: Table
     fall_constraint: Table
+
+
+@dataclass
+class PulseWidth:
+    """Least high pulse on pin that still writes the latch; index_1 is the pin's slew."""
+
+    pin: str
+    rise_constraint: Table
 
 
 @dataclass
@@ -92,4 +101,5 @@ class Characterised:
     constraints: list = field(default_factory=list)
     input_power: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
+    pulse_widths: list = field(default_factory=list)
     analyses: int = 0

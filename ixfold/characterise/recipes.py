@@ -18,12 +18,25 @@ PIN_SLEW = 1
 
 @dataclass(frozen=True)
 class DelayArc:
-    """Output pin against an input that toggles, with the other inputs held at a level."""
+    """Output pin against an input that toggles, with the other inputs held at a level.
+
+    Each point is also run in the further side states, and the slower one is kept for each
+    output edge. A rising_edge arc is a latch's: the gate opens onto a data input that changed
+    while it was closed.
+    """
 
     pin: str
     related_pin: str
     timing_sense: str
     held: dict
+    sides: tuple = ()
+    when: str = ""
+    timing_type: str = "combinational"
+    name: str = ""
+
+    @property
+    def key(self):
+        return self.name or "arc_" + self.related_pin.lower()
 
 
 @dataclass(frozen=True)
@@ -44,32 +57,57 @@ class Experiment:
 
 @dataclass(frozen=True)
 class InputEnergy:
+    """An input toggling with the outputs held; preset levels come first, to set a latch."""
+
     pin: str
     held: dict
     when: str
+    preset: dict = None
+
+
+@dataclass(frozen=True)
+class LeakageRun:
+    """One run for leakage: a state from the start and, where after is given, a second one."""
+
+    levels: dict
+    when: str
+    output: int
+    after: dict = None
+    after_when: str = ""
+    after_output: int = None
 
 
 @dataclass(frozen=True)
 class Recipe:
+    """kind is clock_gate, latch or logic; leakage None takes the clock gate's own runs."""
+
     family: str
+    kind: str
     inputs: tuple
     output: str
-    clock: str
-    data: str
-    arc: DelayArc
-    experiments: tuple
+    arcs: tuple
     input_energy: tuple
+    clock: str = None
+    data: str = None
+    experiments: tuple = ()
+    leakage: tuple = None
+    pulse_width: str = None
     # level of the data input that makes the output pulse with the clock
     enabling: int = 1
+
+    @property
+    def arc(self):
+        return self.arcs[0]
 
 
 ICG = Recipe(
     family="icg",
+    kind="clock_gate",
     inputs=("CLK", "GATE"),
     output="GCLK",
     clock="CLK",
     data="GATE",
-    arc=DelayArc("GCLK", "CLK", "positive_unate", {"GATE": 1}),
+    arcs=(DelayArc("GCLK", "CLK", "positive_unate", {"GATE": 1}),),
     experiments=(
         Experiment("gate_rise", "rise", 1, ("setup_rising", "rise_constraint"), ("hold_rising", "rise_constraint")),
         Experiment("gate_fall", "fall", -1, ("hold_rising", "fall_constraint"), ("setup_rising", "fall_constraint")),
@@ -77,7 +115,62 @@ ICG = Recipe(
     input_energy=(InputEnergy("GATE", {"CLK": 0}, "!CLK"),),
 )
 
-RECIPES = {"icg": ICG}
+# The latch closes on GATE falling, and either D edge is written the same way.
+DLH = Recipe(
+    family="dlh",
+    kind="latch",
+    inputs=("D", "GATE"),
+    output="Q",
+    clock="GATE",
+    data="D",
+    arcs=(
+        DelayArc("Q", "D", "positive_unate", {"GATE": 1}),
+        DelayArc("Q", "GATE", "non_unate", {}, timing_type="rising_edge"),
+    ),
+    experiments=(
+        Experiment("d_rise", "rise", 1, ("setup_falling", "rise_constraint"), ("hold_falling", "rise_constraint")),
+        Experiment("d_fall", "fall", 1, ("setup_falling", "fall_constraint"), ("hold_falling", "fall_constraint")),
+    ),
+    input_energy=(
+        InputEnergy("D", {"GATE": 0}, "!GATE", preset={"GATE": 1, "D": 0}),
+        InputEnergy("GATE", {"D": 0}, "!D&!Q", preset={"GATE": 1, "D": 0}),
+    ),
+    leakage=(
+        LeakageRun({"GATE": 1, "D": 0}, "!D&GATE&!Q", 0, {"GATE": 0, "D": 0}, "!D&!GATE&!Q", 0),
+        LeakageRun({"GATE": 1, "D": 0}, "!D&GATE&!Q", 0, {"GATE": 0, "D": 1}, "D&!GATE&!Q", 0),
+        LeakageRun({"GATE": 1, "D": 1}, "D&GATE&Q", 1, {"GATE": 0, "D": 0}, "!D&!GATE&Q", 1),
+        LeakageRun({"GATE": 1, "D": 1}, "D&GATE&Q", 1, {"GATE": 0, "D": 1}, "D&!GATE&Q", 1),
+    ),
+    pulse_width="GATE",
+)
+
+# The select arcs run with the data inputs apart, as the kit's sg13g2_mux2_2 gives them.
+CKMUX2 = Recipe(
+    family="ckmux2",
+    kind="logic",
+    inputs=("A0", "A1", "S"),
+    output="X",
+    arcs=(
+        DelayArc("X", "A0", "positive_unate", {"S": 0, "A1": 0}, sides=({"S": 0, "A1": 1},)),
+        DelayArc("X", "A1", "positive_unate", {"S": 1, "A0": 0}, sides=({"S": 1, "A0": 1},)),
+        DelayArc("X", "S", "negative_unate", {"A0": 1, "A1": 0}, when="A0&!A1", name="arc_s_a0"),
+        DelayArc("X", "S", "positive_unate", {"A0": 0, "A1": 1}, when="!A0&A1", name="arc_s_a1"),
+    ),
+    input_energy=(
+        InputEnergy("S", {"A0": 0, "A1": 0}, "!A0&!A1"),
+        InputEnergy("S", {"A0": 1, "A1": 1}, "A0&A1"),
+        InputEnergy("A0", {"S": 1, "A1": 0}, "S"),
+        InputEnergy("A1", {"S": 0, "A0": 0}, "!S"),
+    ),
+    leakage=(
+        LeakageRun({"S": 0, "A0": 0, "A1": 0}, "!A0&!A1&!S", 0, {"S": 0, "A0": 0, "A1": 1}, "!A0&A1&!S", 0),
+        LeakageRun({"S": 0, "A0": 1, "A1": 0}, "A0&!A1&!S", 1, {"S": 0, "A0": 1, "A1": 1}, "A0&A1&!S", 1),
+        LeakageRun({"S": 1, "A0": 0, "A1": 0}, "!A0&!A1&S", 0, {"S": 1, "A0": 0, "A1": 1}, "!A0&A1&S", 1),
+        LeakageRun({"S": 1, "A0": 1, "A1": 0}, "A0&!A1&S", 0, {"S": 1, "A0": 1, "A1": 1}, "A0&A1&S", 1),
+    ),
+)
+
+RECIPES = {"icg": ICG, "dlh": DLH, "ckmux2": CKMUX2}
 
 
 def recipe(family):

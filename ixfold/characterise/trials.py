@@ -68,13 +68,13 @@ def crossing(time, voltage, level, after, rising):
 
 @dataclass(frozen=True)
 class Nominal:
-    """Delay from the clock edge and output high time with ample margin."""
+    """Delay and, for a clock gate, output high time with ample margin."""
 
     delay: float
-    high: float
+    high: float = None
 
     def __post_init__(self):
-        if not (self.delay > 0 and self.high > 0):
+        if not (self.delay > 0 and (self.high is None or self.high > 0)):
             raise CharacteriseError(f"nominal delay {self.delay} s and high time {self.high} s must be positive")
 
 
@@ -102,6 +102,42 @@ def observe(wave, clock, output, vdd):
         return Observation(excursion)
     fall = crossing(time, output_v, middle, rise, False)
     return Observation(excursion, rise - closing, None if fall is None else fall - rise)
+
+
+@dataclass(frozen=True)
+class LatchObservation:
+    """A latch trial: the output's excursion from its old rail once GATE closed, its delay
+    from the data edge where it crossed 50% toward the new level, and whether it ends there."""
+
+    excursion: float
+    delay: float = None
+    held: bool = False
+
+
+def observe_latch(wave, gate, data, output, rising, vdd):
+    """Read a trial in which data moves near GATE's closing (falling) edge."""
+    time = wave.time
+    middle = vdd * spice.DELAY_THRESHOLD
+    closing = crossing(time, wave.signals[gate], middle, time[0], False)
+    if closing is None:
+        raise CharacteriseError(f"{gate} does not fall in the trial")
+    edge = crossing(time, wave.signals[data], middle, time[0], rising)
+    if edge is None:
+        raise CharacteriseError(f"{data} does not move in the trial")
+
+    output_v = wave.signals[output]
+    old, new = (0.0, vdd) if rising else (vdd, 0.0)
+    excursion = float(np.max(np.abs(output_v[time >= closing] - old)))
+    held = abs(float(output_v[-1]) - new) <= QUIET * vdd
+    passed = crossing(time, output_v, middle, time[0], rising)
+    return LatchObservation(excursion, None if passed is None else passed - edge, held)
+
+
+def punctual_latch(observation, nominal):
+    """Latch trial rule where the correct result is the new level, reached on time and kept."""
+    if observation.delay is None or not observation.held:
+        return False
+    return observation.delay <= LATE * nominal.delay
 
 
 def punctual(observation, nominal):
