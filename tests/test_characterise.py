@@ -3,6 +3,7 @@ import multiprocessing
 import random
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ixfold import spice
@@ -333,3 +334,103 @@ def test_kit_miss_is_a_difference_over_ten_percent_either_way(ours, listed):
     kit = {key: 0.1 for key, _ in kitcheck.ROWS}
     mine = dict(kit, setup_rise=ours)
     assert ("setup_rise" in kitcheck.misses(mine, kit)) is listed
+
+
+# latch trials
+
+def _latch_wave(q_points, rising=True, gate_fall=1.0e-9, data_edge=0.5e-9, stop=3e-9):
+    """GATE falls at gate_fall, D moves at data_edge and Q follows q_points (time in s, share of VDD)."""
+    time = np.linspace(0, stop, 3001)
+    vdd = TYP.vdd
+    gate = np.interp(time, [0, gate_fall - 10e-12, gate_fall + 10e-12, stop], [vdd, vdd, 0, 0])
+    low, high = (0, vdd) if rising else (vdd, 0)
+    data = np.interp(time, [0, data_edge - 10e-12, data_edge + 10e-12, stop], [low, low, high, high])
+    q_times, q_shares = zip(*q_points)
+    output = np.interp(time, q_times, [share * vdd for share in q_shares])
+    return Waveform(time, {"gate": gate, "d": data, "q": output})
+
+
+LATCH_NOMINAL = Nominal(100e-12)
+
+
+def _latch_trial(q_points, rising=True):
+    return trials.observe_latch(_latch_wave(q_points, rising), "gate", "d", "q", rising, TYP.vdd)
+
+
+@pytest.mark.parametrize("delay, passes", [(100e-12, True), (109e-12, True), (111e-12, False)])
+def test_latch_write_on_time_passes_and_late_fails(delay, passes):
+    seen = _latch_trial([(0, 0), (0.5e-9 + delay - 20e-12, 0), (0.5e-9 + delay + 20e-12, 1), (3e-9, 1)])
+    assert seen.delay == pytest.approx(delay, abs=1e-12)
+    assert seen.held
+    assert trials.punctual_latch(seen, LATCH_NOMINAL) is passes
+
+
+def test_latch_write_that_is_lost_again_fails():
+    seen = _latch_trial([(0, 0), (0.58e-9, 0), (0.62e-9, 1), (1.2e-9, 1), (1.5e-9, 0), (3e-9, 0)])
+    assert seen.delay == pytest.approx(100e-12, abs=1e-12)
+    assert not seen.held
+    assert not trials.punctual_latch(seen, LATCH_NOMINAL)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("share, quiet", [(0.09, True), (0.11, False)])
+def test_latch_quiet_counts_from_closing(rising, share, quiet):
+    bump = share if rising else 1 - share
+    rest = 0 if rising else 1
+    # a full swing before GATE closes is not counted; the bump after it is
+    seen = _latch_trial([(0, rest), (0.6e-9, rest), (0.7e-9, 1 - rest), (0.8e-9, rest), (1.5e-9, rest),
+                         (1.6e-9, bump), (1.7e-9, rest), (3e-9, rest)], rising)
+    assert seen.excursion == pytest.approx(share * TYP.vdd, rel=1e-3)
+    assert trials.quiet(seen, TYP.vdd) is quiet
+
+
+def test_latch_trial_without_gate_edge_raises():
+    wave = _latch_wave([(0, 0), (3e-9, 0)])
+    wave.signals["gate"] = np.full_like(wave.time, TYP.vdd)
+    with pytest.raises(CharacteriseError, match="does not fall"):
+        trials.observe_latch(wave, "gate", "d", "q", True, TYP.vdd)
+
+
+def test_latch_trial_without_data_edge_raises():
+    wave = _latch_wave([(0, 0), (3e-9, 0)])
+    wave.signals["d"] = np.zeros_like(wave.time)
+    with pytest.raises(CharacteriseError, match="does not move"):
+        trials.observe_latch(wave, "gate", "d", "q", True, TYP.vdd)
+
+
+# pulse width
+
+@pytest.mark.parametrize("width", [0.05e-9, 0.2e-9, 0.5e-9, 1.0e-9, 1.7e-9])
+def test_pulse_points_are_width_apart_at_half_swing(width):
+    ramp, start = 0.5e-9, 1e-9
+    times, values = zip(*engine.pulse_wave(start, ramp, width, TYP.vdd))
+    time = np.linspace(0, 4e-9, 40001)
+    wave = np.interp(time, times, values)
+    rise = trials.crossing(time, wave, TYP.vdd / 2, 0, True)
+    fall = trials.crossing(time, wave, TYP.vdd / 2, rise, False)
+    assert rise == pytest.approx(start + ramp / 2, abs=1e-12)
+    assert fall - rise == pytest.approx(width, abs=1e-12)
+    assert max(values) <= TYP.vdd + 1e-12
+
+
+@pytest.mark.parametrize("width, peak", [(-0.25e-9, 0.25), (0.0, 0.5)])
+def test_pulse_of_no_width_peaks_at_half_swing_and_narrowest_at_a_quarter(width, peak):
+    _, values = zip(*engine.pulse_wave(0, 0.5e-9, width, TYP.vdd))
+    assert max(values) == pytest.approx(peak * TYP.vdd)
+
+
+# side states
+
+def _point(rise, fall):
+    values = {"cell_rise": rise, "rise_transition": rise / 2, "cell_fall": fall, "fall_transition": fall / 2}
+    return values, rise * 10, fall * 10
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slower_side_state_is_kept_for_each_edge(order):
+    # the first side is slower rising, the second slower falling; either order gives the same
+    points = [_point(120e-12, 90e-12), _point(110e-12, 95e-12)][::order]
+    values, rise_energy, fall_energy = engine._slower(points)
+    assert values["cell_rise"] == 120e-12 and values["rise_transition"] == 60e-12
+    assert values["cell_fall"] == 95e-12 and values["fall_transition"] == 47.5e-12
+    assert rise_energy == pytest.approx(1200e-12) and fall_energy == pytest.approx(950e-12)

@@ -128,16 +128,16 @@ def observe_latch(wave, gate, data, output, rising, vdd):
     output_v = wave.signals[output]
     old, new = (0.0, vdd) if rising else (vdd, 0.0)
     excursion = float(np.max(np.abs(output_v[time >= closing] - old)))
-    held = abs(float(output_v[-1]) - new) <= QUIET * vdd
+    held = bool(abs(float(output_v[-1]) - new) <= QUIET * vdd)
     passed = crossing(time, output_v, middle, time[0], rising)
-    return LatchObservation(excursion, None if passed is None else passed - edge, held)
+    return LatchObservation(excursion, None if passed is None else float(passed - edge), held)
 
 
 def punctual_latch(observation, nominal):
     """Latch trial rule where the correct result is the new level, reached on time and kept."""
     if observation.delay is None or not observation.held:
         return False
-    return observation.delay <= LATE * nominal.delay
+    return bool(observation.delay <= LATE * nominal.delay)
 
 
 def punctual(observation, nominal):
