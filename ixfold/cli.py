@@ -143,13 +143,19 @@ def cell(family, drive, style, out, template_name, name, corners, jobs):
 
 @main.command()
 @click.option("--config", default="central", show_default=True)
+@click.option("--cell", "only", multiple=True, help="build only this cell of the configuration (repeatable)")
 @click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--template", "template_name", default="sg13g2_dh", show_default=True)
-def build(config, out, template_name):
+def build(config, only, out, template_name):
     """Build every cell of a sign-off configuration, with its Verilog from the committed Liberty."""
     if config not in CONFIGS:
         raise click.ClickException(f"unknown configuration {config}; known: {', '.join(sorted(CONFIGS))}")
-    template, cells = _cells([(*RELEASE[name], name) for name in CONFIGS[config]], template_name)
+    unknown = [name for name in only if name not in CONFIGS[config]]
+    if unknown:
+        raise click.ClickException(f"{', '.join(unknown)} not in configuration {config}; "
+                                   f"its cells: {', '.join(CONFIGS[config])}")
+    names = [name for name in CONFIGS[config] if not only or name in only]
+    template, cells = _cells([(*RELEASE[name], name) for name in names], template_name)
     with tempfile.TemporaryDirectory() as staging:
         _layout(cells, template, staging)
         for path in _publish(staging, out):

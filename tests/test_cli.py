@@ -32,6 +32,7 @@ def test_cell_writes_views(tmp_path, args, cell, views):
     (["cell", "icg", "--drive", "7"], "icg offers drives 4, 8, 16, not 7"),
     (["cell", "icg", "--template", "nokit"], "unknown template nokit"),
     (["build", "--config", "nokit"], "unknown configuration nokit"),
+    (["build", "--cell", "nokit_cell"], "nokit_cell not in configuration central"),
 ])
 def test_bad_input_writes_nothing(tmp_path, args, message):
     out = tmp_path / "build"
@@ -58,3 +59,11 @@ def test_unbuilt_style_writes_nothing(tmp_path):
     assert result.exit_code != 0
     assert "not built yet" in result.output
     assert not out.exists()
+
+
+def test_build_of_one_cell_writes_only_its_views(tmp_path):
+    out = tmp_path / "build"
+    result = _run(["build", "--cell", "ixf_tap_dh", "--out", str(out)])
+    assert result.exit_code == 0, result.output
+    written = sorted(path.relative_to(out).as_posix() for path in out.rglob("*") if path.is_file())
+    assert written == sorted(view.format("ixf_tap_dh") for view in VIEWS)
