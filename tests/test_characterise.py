@@ -434,3 +434,76 @@ def test_slower_side_state_is_kept_for_each_edge(order):
     assert values["cell_rise"] == 120e-12 and values["rise_transition"] == 60e-12
     assert values["cell_fall"] == 95e-12 and values["fall_transition"] == 47.5e-12
     assert rise_energy == pytest.approx(1200e-12) and fall_energy == pytest.approx(950e-12)
+
+
+# latch and clock mux stand-ins
+
+def _rc_delay(load, ramp, resistance=1e3):
+    """50% delay of a straight ramp of full time ramp into resistance and load, from the ramp's middle."""
+    tau = resistance * load
+    return tau * math.log(2 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
+
+
+def _family_setting(tmp_path, family, cell, netlist, drive):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.model_header(TYP))
+    engine.start_budget(multiprocessing.Value("i", 0), engine.BUDGET)
+    return engine.Setting(cell, family, drive, TYP, str(CASES / netlist), str(header), str(tmp_path))
+
+
+@pytest.mark.parametrize("arc", recipes.CKMUX2.arcs[2:], ids=lambda arc: arc.key)
+def test_select_arcs_follow_their_sense(tmp_path, arc):
+    setting = _family_setting(tmp_path, "ckmux2", "ixf_ckmux2_8", "characterise_rc_as_ckmux2_8.spice", 8)
+    load = recipes.rated_load(8)
+    with engine.session(setting, arc.key, load) as run:
+        values, _, _ = engine._arc_point(run.send, setting, edges.SLEW, load, arc)
+
+    # the switch flips at the ramp's middle, so each edge's delay is its own RC's, and the
+    # two differ by a factor of 2
+    assert values["cell_rise"] == pytest.approx(200 * load * math.log(2), rel=0.15)
+    assert values["cell_fall"] == pytest.approx(400 * load * math.log(2), rel=0.15)
+
+
+def test_data_arc_keeps_both_side_states_and_measures_its_pin(tmp_path):
+    setting = _family_setting(tmp_path, "ckmux2", "ixf_ckmux2_8", "characterise_rc_as_ckmux2_8.spice", 8)
+    result = engine.arc_job(setting, recipes.CKMUX2.arcs[0])
+    assert result["analyses"] == 2 * len(recipes.SLEWS) * len(recipes.LOAD_SHARES)
+    rise, fall = result["capacitance"]["A0"]
+    assert rise == pytest.approx(3e-15, rel=0.01) and fall == pytest.approx(3e-15, rel=0.01)
+
+
+def test_mux_leakage_names_all_eight_states(tmp_path):
+    setting = _family_setting(tmp_path, "ckmux2", "ixf_ckmux2_8", "characterise_rc_as_ckmux2_8.spice", 8)
+    result = engine.leakage_job(setting)
+    assert result["analyses"] == 4
+    assert len({state.when for state in result["leakage"]}) == 8
+    for state in result["leakage"]:
+        assert state.value == pytest.approx(TYP.vdd ** 2 / 1e9 * 1e12, rel=0.01)
+
+
+def test_latch_leakage_checks_the_stored_level(tmp_path):
+    setting = _family_setting(tmp_path, "dlh", "ixf_dlh_4", "characterise_rc_as_dlh_4.spice", 4)
+    result = engine.leakage_job(setting)
+    assert sorted(state.when for state in result["leakage"]) == sorted(
+        ["!D&GATE&!Q", "D&GATE&Q", "!D&!GATE&!Q", "D&!GATE&!Q", "!D&!GATE&Q", "D&!GATE&Q"])
+
+
+def test_latch_gate_arc_opens_onto_new_data(tmp_path):
+    setting = _family_setting(tmp_path, "dlh", "ixf_dlh_4", "characterise_rc_as_dlh_4.spice", 4)
+    load = recipes.rated_load(4)
+    arc = recipes.DLH.arcs[1]
+    with engine.session(setting, arc.key, load) as run:
+        values, _, _ = engine._clocked_point(run.send, setting, recipes.SLEWS[0], load, arc)
+
+    # the store crosses VDD/2 one 10 kohm x 10 fF time constant times ln 2 after GATE opens
+    store = 10e3 * 10e-15 * math.log(2)
+    hand = store + _rc_delay(load, 1e-15)
+    assert values["cell_rise"] == pytest.approx(hand, rel=0.1)
+    assert values["cell_fall"] == pytest.approx(hand, rel=0.1)
+
+
+def test_latch_input_energy_presets_the_store(tmp_path):
+    setting = _family_setting(tmp_path, "dlh", "ixf_dlh_4", "characterise_rc_as_dlh_4.spice", 4)
+    result = engine.input_energy_job(setting, recipes.DLH.input_energy[0])
+    rise, fall = result["capacitance"]["D"]
+    assert rise == pytest.approx(2e-15, rel=0.01) and fall == pytest.approx(2e-15, rel=0.01)
