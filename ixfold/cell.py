@@ -25,6 +25,14 @@ class CellError(ValueError):
     pass
 
 
+def default_drive(family):
+    """8 where the family offers it, else its first drive; an unknown family is left to Cell."""
+    if family not in FAMILIES:
+        return 8
+    drives = FAMILIES[family][0].DRIVES
+    return 8 if 8 in drives else drives[0]
+
+
 class Cell:
     def __init__(self, template, family, drive, style, name=None):
         if family not in FAMILIES:

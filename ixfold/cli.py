@@ -10,7 +10,7 @@ import click
 
 from . import compare as study
 from . import lef as lef_writer
-from .cell import Cell, CellError
+from .cell import Cell, CellError, default_drive
 from .characterise.engine import cpu_seconds
 from .characterise.liberty import LibertyError, write_liberty
 from .library import CONFIGS, RELEASE
@@ -106,7 +106,7 @@ def main():
 
 @main.command()
 @click.argument("family")
-@click.option("--drive", type=int, default=None, help="drive strength (default 8)")
+@click.option("--drive", type=int, default=None, help="drive strength (default 8, or the family's only one)")
 @click.option("--style", default="drain-inner", show_default=True, help="finger, drain-inner or tap-split")
 @click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--template", "template_name", default="sg13g2_dh", show_default=True)
@@ -118,7 +118,7 @@ def cell(family, drive, style, out, template_name, name, corners, jobs):
     if family == "tap":
         drive, style = 1, "none"
     elif drive is None:
-        drive = 8
+        drive = default_drive(family)
     corners = _corners(corners)
     if "typ" not in corners:
         raise click.ClickException("--corners must hold typ, whose Liberty gives the Verilog its delays")
@@ -190,26 +190,31 @@ def lib(corners, config, jobs, template_name):
 
 
 @main.command()
+@click.option("--cells", default="ixf_icg_8,ixf_dlh_4,ixf_ckmux2_8", show_default=True)
 @click.option("--corners", default="typ,slow", show_default=True)
 @click.option("--out", default="reports/compare.md", show_default=True, type=click.Path(dir_okay=False))
 @click.option("--build", "build_dir", default="build/compare", show_default=True, type=click.Path(file_okay=False))
 @click.option("-j", "--jobs", default=2, show_default=True, type=click.IntRange(min=1))
-def compare(corners, out, build_dir, jobs):
-    """Compare ixf_icg_8 with the kit's clock gate and buffer after extraction."""
+def compare(cells, corners, out, build_dir, jobs):
+    """Compare our cells with the kit composites they replace, after extraction."""
     command = ["ixfold compare"]
-    for option, value, default in (("--corners", corners, "typ,slow"), ("--out", out, "reports/compare.md"),
+    for option, value, default in (("--cells", cells, "ixf_icg_8,ixf_dlh_4,ixf_ckmux2_8"),
+                                   ("--corners", corners, "typ,slow"), ("--out", out, "reports/compare.md"),
                                    ("--build", build_dir, "build/compare"), ("-j", jobs, 2)):
         if value != default:
             command.append(f"{option} {value}")
     try:
-        found = study.run("ixf_icg_8", corners.split(","), out, build_dir, " ".join(command), jobs=jobs,
-                          progress=click.echo)
+        found = study.run([name for name in cells.split(",") if name], _corners(corners), out, build_dir,
+                          " ".join(command), jobs=jobs, progress=click.echo)
     except (study.CompareError, SpiceError) as error:
         raise click.ClickException(str(error))
-    click.echo(f"wrote {out} with {len(found)} misses")
-    for figure, corner, ours, kit in found:
-        where = f" at {corner}" if corner else ""
-        click.echo(f"miss: {figure.heading}{where}: {ours:.{figure.digits}f} against {kit:.{figure.digits}f}")
+    total = sum(len(listed) for listed in found.values())
+    click.echo(f"wrote {out} with {total} misses")
+    for cell, listed in found.items():
+        for figure, corner, ours, kit in listed:
+            where = f" at {corner}" if corner else ""
+            click.echo(f"miss: {cell} {figure.heading}{where}: {ours:.{figure.digits}f} against "
+                       f"{kit:.{figure.digits}f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import pytest
 from click.testing import CliRunner
 
+from ixfold.cell import default_drive
 from ixfold.cli import main
 
 VIEWS = ["cdl/{0}.cdl", "gds/{0}.gds", "lef/{0}.lef", "lef/ixfold_site.lef", "verilog/{0}.v"]
@@ -67,3 +68,7 @@ def test_build_of_one_cell_writes_only_its_views(tmp_path):
     assert result.exit_code == 0, result.output
     written = sorted(path.relative_to(out).as_posix() for path in out.rglob("*") if path.is_file())
     assert written == sorted(view.format("ixf_tap_dh") for view in VIEWS)
+
+
+def test_default_drive_is_eight_or_the_family_s_only_one():
+    assert [default_drive(family) for family in ("icg", "ckmux2", "dlh")] == [8, 8, 4]
