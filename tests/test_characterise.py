@@ -475,7 +475,7 @@ def test_data_arc_keeps_both_side_states_and_measures_its_pin(tmp_path):
 def test_mux_leakage_names_all_eight_states(tmp_path):
     setting = _family_setting(tmp_path, "ckmux2", "ixf_ckmux2_8", "characterise_rc_as_ckmux2_8.spice", 8)
     result = engine.leakage_job(setting)
-    assert result["analyses"] == 4
+    assert result["analyses"] == 1
     assert len({state.when for state in result["leakage"]}) == 8
     for state in result["leakage"]:
         assert state.value == pytest.approx(TYP.vdd ** 2 / 1e9 * 1e12, rel=0.01)

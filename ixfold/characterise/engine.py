@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner from its extracted netlist."""
 
+import math
 import multiprocessing
 import os
 import resource
@@ -9,7 +10,7 @@ from pathlib import Path
 
 from .. import spice
 from . import model, recipes, search, trials
-from .recipes import CONSTRAINT_SLEWS, PIN_SLEW, SLEWS
+from .recipes import CONSTRAINT_SLEWS, ENERGY_PIN_SLEW, ENERGY_SLEWS, PIN_SLEW, SLEWS
 from .trials import CharacteriseError
 
 BUDGET = 300
@@ -33,6 +34,9 @@ FIRST_SPAN = 1.5
 RANGE_MARGIN = 20e-12
 # farthest a switching level is taken to sit from 50% of the swing
 THRESHOLD_SPREAD = 0.25
+# times a latch's search range may be widened, and its first range's quiet side in nominal delays
+LATCH_WIDEN = 2
+LATCH_FIRST_BELOW = 0.5
 # first guesses of the decision law and push-out decay (search.Hints), as shares of the nominal delay
 DECAY_SHARE = 0.15
 TAU_SHARE = 0.25
@@ -344,7 +348,7 @@ def input_energy_job(setting, entry, table=None):
     rises, falls = [], []
     preset, offset = _preset(entry, vdd)
     with session(setting, table or f"energy_{entry.pin.lower()}", recipes.rated_load(setting.drive)) as run:
-        for index, slew in enumerate(SLEWS):
+        for index, slew in enumerate(ENERGY_SLEWS):
             ramp = full_ramp(slew)
             half = ramp + SETTLE + ramp
             times = tuple(time + offset for time in (START, START + half, START + 2 * half))
@@ -367,10 +371,10 @@ def input_energy_job(setting, entry, table=None):
             rise, fall = _energies(values, times, vdd)
             rises.append(float(rise) * 1e12)
             falls.append(float(fall) * 1e12)
-            if index == PIN_SLEW:
+            if index == ENERGY_PIN_SLEW:
                 capacitance = _pin_capacitance(values, entry.pin, vdd)
         analyses = run.transients
-    index_1 = [slew * 1e9 for slew in SLEWS]
+    index_1 = [slew * 1e9 for slew in ENERGY_SLEWS]
     power = model.InputPower(entry.pin, model.Table(index_1, rises), model.Table(index_1, falls), entry.when)
     return {"input_power": power, "capacitance": {entry.pin: capacitance}, "analyses": analyses}
 
@@ -415,36 +419,41 @@ def leakage_job(setting):
 
 
 def state_leakage_job(setting):
-    """Leakage from the recipe's runs, each holding one state and then, where given, a second."""
+    """Leakage from the recipe's runs: the first state for LEAKAGE_OPEN from the operating point,
+    each later one for LEAKAGE_STOP, averaged over the second half of that."""
     recipe, vdd = setting.recipe, setting.vdd
     output = recipe.output.lower()
     found = {}
     ramp = full_ramp(SLEWS[0])
     with session(setting, "leakage", recipes.rated_load(setting.drive)) as run:
         for entry in recipe.leakage:
-            after = entry.after or entry.levels
-            waves = {pin: [(0, level * vdd), (LEAKAGE_OPEN, level * vdd), (LEAKAGE_OPEN + ramp, after[pin] * vdd)]
-                     for pin, level in entry.levels.items()}
-            commands = [
-                alter_inputs(waves),
-                f"tran {LEAKAGE_OPEN:.6g} {LEAKAGE_STOP:.6g}",
-                f"meas tran i_first avg i(vdd) from=0 to={LEAKAGE_OPEN:.9g}",
-                f"meas tran v_first find v({output}) at={LEAKAGE_OPEN * 0.99:.9g}",
-                f"meas tran i_after avg i(vdd) from={LEAKAGE_STOP / 2:.9g} to={LEAKAGE_STOP:.9g}",
-                f"meas tran v_after find v({output}) at={LEAKAGE_STOP * 0.99:.9g}",
-            ]
-            values = run.send("\n".join(commands), expect=["i_first", "v_first", "i_after", "v_after"])
-            states = [(entry.when, entry.output, values["i_first"], values["v_first"])]
-            if entry.after:
-                states.append((entry.after_when, entry.after_output, values["i_after"], values["v_after"]))
-            for when_text, level, current, voltage in states:
-                if abs(voltage - level * vdd) > trials.QUIET * vdd:
-                    raise CharacteriseError(f"{recipe.output} is at {voltage:.4g} V in state {when_text}, "
-                                            f"not at {level * vdd:.4g} V")
+            states = entry.states
+            starts = [0.0] + [LEAKAGE_OPEN + index * LEAKAGE_STOP for index in range(len(states) - 1)]
+            stop = starts[-1] + (LEAKAGE_STOP if len(states) > 1 else LEAKAGE_OPEN)
+            waves = {}
+            for pin in states[0].levels:
+                points = [(0, states[0].levels[pin] * vdd)]
+                for start, state in zip(starts[1:], states[1:]):
+                    points += [(start, points[-1][1]), (start + ramp, state.levels[pin] * vdd)]
+                waves[pin] = points
+            commands = [alter_inputs(waves), f"tran {LEAKAGE_OPEN:.6g} {stop:.6g}"]
+            names = []
+            for index, start in enumerate(starts):
+                end = starts[index + 1] if index + 1 < len(starts) else stop
+                begin = start if index == 0 else (start + end) / 2
+                commands += [f"meas tran i_{index} avg i(vdd) from={begin:.9g} to={end:.9g}",
+                             f"meas tran v_{index} find v({output}) at={end - (end - begin) * 0.01:.9g}"]
+                names += [f"i_{index}", f"v_{index}"]
+            values = run.send("\n".join(commands), expect=names)
+            for index, state in enumerate(states):
+                voltage, current = values[f"v_{index}"], values[f"i_{index}"]
+                if abs(voltage - state.output * vdd) > trials.QUIET * vdd:
+                    raise CharacteriseError(f"{recipe.output} is at {voltage:.4g} V in state {state.when}, "
+                                            f"not at {state.output * vdd:.4g} V")
                 power = -current * vdd * 1e12
                 if not power > 0:
-                    raise CharacteriseError(f"leakage in state {when_text} is {power:.4g} pW")
-                found.setdefault(when_text, model.Leakage(when_text, float(power)))
+                    raise CharacteriseError(f"leakage in state {state.when} is {power:.4g} pW")
+                found.setdefault(state.when, model.Leakage(state.when, float(power)))
         analyses = run.transients
     return {"leakage": sorted(found.values(), key=lambda entry: entry.when), "analyses": analyses}
 
@@ -455,16 +464,22 @@ class ExperimentRuns:
     """Trials of one experiment at the slews last set, judged by the trial rules."""
 
     reference_each_point = False
+    spread = THRESHOLD_SPREAD
+    widen = 0
+    first_below = FIRST_SPAN
+    glitchy = False
 
-    def __init__(self, setting, experiment, run):
+    def __init__(self, setting, experiment, run, nominals=None):
         self.setting = setting
         self.experiment = experiment
         self.run = run
-        self.clock_ramp = self.data_ramp = None
+        self.clock_ramp = self.data_ramp = self.data_slew = None
         self.nominal = None
+        self.nominals = nominals
 
     def slews(self, data_slew, clock_slew):
         self.clock_ramp, self.data_ramp = full_ramp(clock_slew), full_ramp(data_slew)
+        self.data_slew = data_slew
 
     @property
     def clock_high(self):
@@ -518,15 +533,31 @@ class ExperimentRuns:
 class LatchRuns(ExperimentRuns):
     """Trials of a latch: GATE closes (falls) while D moves from its old level to the new one.
 
-    Q's delay is taken from D's edge, since an early D passes while the latch is still open,
-    so the nominal delay is taken again at each data slew.
+    Q's delay is taken from D's edge, since an early D passes while the latch is still open.
+    The nominal delay, with D settled long before GATE starts to fall, depends on D's slew
+    only, so it is taken once for each.
     """
 
     reference_each_point = True
 
+    # A slow GATE weakens the write, and the feedback starts to fight it, well before 50%, so
+    # the push-out edge can move by up to half a ramp; a range that misses it is widened.
+    spread = THRESHOLD_SPREAD
+    widen = LATCH_WIDEN
+    first_below = LATCH_FIRST_BELOW
+
+    # Q's excursion grows smoothly over a few ps below the decision point, since the output
+    # stage amplifies the store's glitch, so the quiet edge is found by the glitch and not by
+    # the push-out law from the first point on.
+    glitchy = True
+
+    def __init__(self, setting, experiment, run, nominals=None):
+        super().__init__(setting, experiment, run, nominals)
+        self.references = {}
+
     @property
     def margin(self):
-        return self.data_ramp + SETTLE
+        return self.data_ramp + self.clock_ramp / 2 + SETTLE
 
     def waves(self, u):
         vdd = self.setting.vdd
@@ -555,11 +586,16 @@ class LatchRuns(ExperimentRuns):
         return trials.observe_latch(wave, *names, self.experiment.edge == "rise", self.setting.vdd)
 
     def reference(self):
-        seen = self.observe(None)
-        if seen.delay is None or not seen.held:
-            raise CharacteriseError(f"{self.setting.recipe.output} does not follow "
-                                    f"{self.setting.recipe.data} with ample margin")
-        self.nominal = trials.Nominal(seen.delay)
+        if self.nominals is not None:
+            self.nominal = trials.Nominal(self.nominals[(self.experiment.edge, self.data_slew)])
+            return self.nominal
+        if self.data_ramp not in self.references:
+            seen = self.observe(None)
+            if seen.delay is None or not seen.held:
+                raise CharacteriseError(f"{self.setting.recipe.output} does not follow "
+                                        f"{self.setting.recipe.data} with ample margin")
+            self.references[self.data_ramp] = trials.Nominal(seen.delay)
+        self.nominal = self.references[self.data_ramp]
         return self.nominal
 
     def trial(self, u):
@@ -573,19 +609,19 @@ class LatchRuns(ExperimentRuns):
 RUNS = {"clock_gate": ExperimentRuns, "latch": LatchRuns}
 
 
-def _prediction(found, i, j, ramps):
+def _prediction(found, i, j, ramps, spread=THRESHOLD_SPREAD):
     """Centre and half-width of a search range from the neighbouring grid points' results.
 
     Along one axis an edge moves by the change of that input's full ramp times the distance
-    of the latch's switching level from 50%, which we bound at a quarter of the swing.
+    of the latch's switching level from 50%, which we bound at spread, a share of the swing.
     """
     data_ramps, clock_ramps = ramps
     if i and j:
         left, below, corner = found[i - 1][j], found[i][j - 1], found[i - 1][j - 1]
-        return left + below - corner, RANGE_MARGIN + (abs(left - corner) + abs(below - corner)) / 4
+        return left + below - corner, RANGE_MARGIN + (abs(left - corner) + abs(below - corner)) * spread
     if i:
-        return found[i - 1][j], RANGE_MARGIN + (data_ramps[i] - data_ramps[i - 1]) * THRESHOLD_SPREAD
-    return found[i][j - 1], RANGE_MARGIN + (clock_ramps[j] - clock_ramps[j - 1]) * THRESHOLD_SPREAD
+        return found[i - 1][j], RANGE_MARGIN + (data_ramps[i] - data_ramps[i - 1]) * spread
+    return found[i][j - 1], RANGE_MARGIN + (clock_ramps[j] - clock_ramps[j - 1]) * spread
 
 
 def _limited(runs, experiment, low, high):
@@ -595,13 +631,15 @@ def _limited(runs, experiment, low, high):
 
 
 def _first_search(runs, experiment, nominal):
-    """Edges at a grid point with no neighbour: a range of FIRST_SPAN nominal delays either side."""
-    low, high = _limited(runs, experiment, -FIRST_SPAN * nominal.delay, FIRST_SPAN * nominal.delay)
+    """Edges at a grid point with no neighbour: a range of FIRST_SPAN nominal delays either side,
+    less on the quiet side for a latch, whose hold is never much below minus its delay."""
+    low, high = _limited(runs, experiment, -runs.first_below * nominal.delay, FIRST_SPAN * nominal.delay)
     tau = TAU_SHARE * nominal.delay
-    return search.search(runs.trial, low, high, search.Hints(DECAY_SHARE * nominal.delay, tau, tau))
+    hints = search.Hints(DECAY_SHARE * nominal.delay, tau, tau, glitchy=runs.glitchy)
+    return search.search(runs.trial, low, high, hints)
 
 
-def experiment_job(setting, experiment):
+def experiment_job(setting, experiment, nominals=None):
     size = len(CONSTRAINT_SLEWS)
     quiet = [[None] * size for _ in range(size)]
     punctual = [[None] * size for _ in range(size)]
@@ -609,7 +647,7 @@ def experiment_job(setting, experiment):
     ramps = ([full_ramp(slew) for slew in CONSTRAINT_SLEWS],) * 2
     most = 0
     with session(setting, experiment.key, recipes.rated_load(setting.drive)) as run:
-        runs = RUNS[setting.recipe.kind](setting, experiment, run)
+        runs = RUNS[setting.recipe.kind](setting, experiment, run, nominals)
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
             runs.slews(CONSTRAINT_SLEWS[0], clock_slew)
             nominal = runs.reference()
@@ -620,15 +658,16 @@ def experiment_job(setting, experiment):
                 if i == 0 and j == 0:
                     edges = _first_search(runs, experiment, nominal)
                 else:
-                    quiet_centre, quiet_width = _prediction(quiet, i, j, ramps)
-                    punctual_centre, punctual_width = _prediction(punctual, i, j, ramps)
+                    quiet_centre, quiet_width = _prediction(quiet, i, j, ramps, runs.spread)
+                    punctual_centre, punctual_width = _prediction(punctual, i, j, ramps, runs.spread)
                     low, high = _limited(runs, experiment, quiet_centre - quiet_width, punctual_centre + punctual_width)
 
                     # the first point of a column takes the gap between the edges from the column before
                     if i == 0:
                         hints = replace(hints, gap=gaps[0][j - 1])
                     edges = search.search(runs.trial, low, high, hints,
-                                          {"quiet": quiet_centre, "punctual": punctual_centre})
+                                          {"quiet": quiet_centre, "punctual": punctual_centre},
+                                          widen=runs.widen, floor=_limited(runs, experiment, -math.inf, math.inf)[0])
                 quiet[i][j], punctual[i][j] = edges.quiet, edges.punctual
                 gaps[i][j] = edges.punctual - edges.quiet
                 hints = edges.hints
@@ -646,6 +685,10 @@ def experiment_job(setting, experiment):
 # least high pulse on the latch's gate that writes it
 
 PULSE_STEPS = 14
+# the pulse width search closes to this share of the width, or to the constraint tolerance
+PULSE_SHARE = 0.05
+# least share of the bracket that a secant trial keeps from either end
+SECANT_GUARD = 0.1
 
 
 def pulse_wave(start, ramp, width, vdd):
@@ -659,11 +702,12 @@ def pulse_wave(start, ramp, width, vdd):
 class PulseRuns:
     """Trials of one GATE pulse onto a D that changed while the latch was closed."""
 
-    def __init__(self, setting, run, slew):
+    def __init__(self, setting, run, slew, nominal=None):
         self.setting = setting
         self.run = run
         self.ramp = full_ramp(slew)
         self.longest = self.ramp + SETTLE
+        self.known = nominal
         self.nominal = None
 
     def observe(self, width):
@@ -697,34 +741,58 @@ class PulseRuns:
         return trials.punctual_latch(self.observe(width), self.nominal)
 
     def search(self):
-        """Bisects between a triangle that peaks at a quarter of VDD and the longest pulse."""
-        seen = self.observe(self.longest)
-        if seen.delay is None or not seen.held:
-            raise CharacteriseError(f"a {self.longest * 1e9:.3g} ns pulse does not write the latch")
-        self.nominal = trials.Nominal(seen.delay)
-        low, high = -self.ramp / 2, self.longest
-        if self.passes(low):
-            raise CharacteriseError(f"a pulse that peaks at a quarter of VDD writes the latch")
-        steps = 0
-        while high - low > search.TOLERANCE:
+        """Closes on the least width whose write is on time, from a triangle that peaks at a
+        quarter of VDD up to the longest pulse.
+
+        Where the failing end still wrote, only late, the next trial is the false-position point
+        of the two ends' excess delay over the limit, with the Illinois halving of an end that
+        stays, kept a tenth of the bracket inside it; else the middle.
+        """
+        if self.known is None:
+            seen = self.observe(self.longest)
+            if seen.delay is None or not seen.held:
+                raise CharacteriseError(f"a {self.longest * 1e9:.3g} ns pulse does not write the latch")
+            self.known = seen.delay
+        self.nominal = trials.Nominal(self.known)
+        limit = trials.LATE * self.nominal.delay
+        low, high = [-self.ramp / 2, None], [self.longest, self.nominal.delay - limit]
+        if self.passes(low[0]):
+            raise CharacteriseError("a pulse that peaks at a quarter of VDD writes the latch")
+        steps, moved = 0, None
+        while high[0] - low[0] > max(search.TOLERANCE, PULSE_SHARE * high[0]):
             if steps == PULSE_STEPS:
-                raise CharacteriseError(f"the pulse width search is {(high - low) * 1e12:.3g} ps open "
+                raise CharacteriseError(f"the pulse width search is {(high[0] - low[0]) * 1e12:.3g} ps open "
                                         f"after {PULSE_STEPS} steps")
-            middle = (low + high) / 2
-            if self.passes(middle):
-                high = middle
+            span = high[0] - low[0]
+            if low[1] is not None:
+                width = low[0] + low[1] / (low[1] - high[1]) * span
+                width = min(max(width, low[0] + SECANT_GUARD * span), high[0] - SECANT_GUARD * span)
             else:
-                low = middle
+                width = low[0] + span / 2
+            seen = self.observe(width)
+            if trials.punctual_latch(seen, self.nominal):
+                high = [width, seen.delay - limit]
+                if moved == "high" and low[1] is not None:
+                    low[1] /= 2
+                moved = "high"
+            else:
+                low = [width, seen.delay - limit if seen.held and seen.delay is not None else None]
+                if moved == "low":
+                    high[1] /= 2
+                moved = "low"
             steps += 1
-        return high
+        return high[0]
 
 
-def pulse_width_job(setting):
+def pulse_width_job(setting, nominals=None):
+    """nominals, where given, holds the gate arc's delay at each slew, which the longest pulse
+    repeats, so that run is not made again."""
     pin = setting.recipe.pulse_width
     widths = []
     with session(setting, f"pulse_{pin.lower()}", recipes.rated_load(setting.drive)) as run:
         for slew in CONSTRAINT_SLEWS:
-            widths.append(float(PulseRuns(setting, run, slew).search()) * 1e9)
+            nominal = None if nominals is None else nominals[("gate", slew)]
+            widths.append(float(PulseRuns(setting, run, slew, nominal).search()) * 1e9)
         analyses = run.transients
     table = model.Table([slew * 1e9 for slew in CONSTRAINT_SLEWS], widths)
     return {"pulse_width": model.PulseWidth(pin, table), "analyses": analyses}
@@ -774,8 +842,8 @@ def _done(name, result):
     return f"{name}: {result['analyses']} analyses{note}"
 
 
-def _run_all(listed, jobs, limit, progress):
-    counter = multiprocessing.Value("i", 0)
+def _run_all(listed, jobs, limit, progress, counter=None):
+    counter = counter or multiprocessing.Value("i", 0)
     results = {}
     if jobs == 1:
         start_budget(counter, limit)
@@ -845,6 +913,19 @@ def _assemble(setting, area, results, analyses):
     )
 
 
+def latch_nominals(setting, results):
+    """D to Q delays for each D edge and GATE to Q rise at the constraint slews and the rated load,
+    in seconds, keyed (edge, slew), from the arcs' tables."""
+    rated = recipes.LOAD_SHARES.index(recipes.RATED_SHARE)
+    tables = {"rise": results["arc_d"]["arc"].cell_rise, "fall": results["arc_d"]["arc"].cell_fall,
+              "gate": results["arc_gate"]["arc"].cell_rise}
+    found = {}
+    for edge, table in tables.items():
+        for slew in CONSTRAINT_SLEWS:
+            found[(edge, slew)] = table.values[SLEWS.index(slew)][rated] * 1e-9
+    return found
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -866,5 +947,18 @@ def characterise(cell, family, drive, corner_name, netlist, folder, jobs=None, b
     header = folder / "header.spice"
     header.write_text(spice.model_header(corner))
     setting = Setting(cell, recipe.family, drive, corner, str(netlist), str(header), str(folder))
-    results, analyses = _run_all(_jobs(setting), jobs, budget, progress or (lambda text: None))
+    progress = progress or (lambda text: None)
+    listed = _jobs(setting)
+    if recipe.kind != "latch":
+        results, analyses = _run_all(listed, jobs, budget, progress)
+        return _assemble(setting, area, results, analyses)
+
+    # the latch's searches take their nominal delays from the arcs, which run first
+    later = {experiment.key for experiment in recipe.experiments} | {"pulse"}
+    counter = multiprocessing.Value("i", 0)
+    results, _ = _run_all([job for job in listed if job[0] not in later], jobs, budget, progress, counter)
+    nominals = latch_nominals(setting, results)
+    second = [(name, job, (*args, nominals)) for name, job, args in listed if name in later]
+    found, analyses = _run_all(second, jobs, budget, progress, counter)
+    results.update(found)
     return _assemble(setting, area, results, analyses)

@@ -14,6 +14,9 @@ RATED_SHARE = 0.5
 CONSTRAINT_SLEWS = (0.019e-9, 0.2e-9, 1.26e-9)
 # table point whose input charge gives the pin capacitance: the second slew at the rated load
 PIN_SLEW = 1
+# input slews of the energy tables of an input toggling alone, and the one that gives its pin capacitance
+ENERGY_SLEWS = CONSTRAINT_SLEWS
+ENERGY_PIN_SLEW = 1
 
 
 @dataclass(frozen=True)
@@ -66,15 +69,17 @@ class InputEnergy:
 
 
 @dataclass(frozen=True)
-class LeakageRun:
-    """One run for leakage: a state from the start and, where after is given, a second one."""
-
+class LeakageState:
     levels: dict
     when: str
     output: int
-    after: dict = None
-    after_when: str = ""
-    after_output: int = None
+
+
+@dataclass(frozen=True)
+class LeakageRun:
+    """One run for leakage through a sequence of held states, each setting up the next."""
+
+    states: tuple
 
 
 @dataclass(frozen=True)
@@ -131,18 +136,22 @@ DLH = Recipe(
         Experiment("d_rise", "rise", 1, ("setup_falling", "rise_constraint"), ("hold_falling", "rise_constraint")),
         Experiment("d_fall", "fall", 1, ("setup_falling", "fall_constraint"), ("hold_falling", "fall_constraint")),
     ),
-    input_energy=(
-        InputEnergy("D", {"GATE": 0}, "!GATE", preset={"GATE": 1, "D": 0}),
-        InputEnergy("GATE", {"D": 0}, "!D&!Q", preset={"GATE": 1, "D": 0}),
-    ),
+    # GATE's energy is in its arc; a GATE pulse that leaves Q alone is not run, to keep the budget
+    input_energy=(InputEnergy("D", {"GATE": 0}, "!GATE", preset={"GATE": 1, "D": 0}),),
     leakage=(
-        LeakageRun({"GATE": 1, "D": 0}, "!D&GATE&!Q", 0, {"GATE": 0, "D": 0}, "!D&!GATE&!Q", 0),
-        LeakageRun({"GATE": 1, "D": 0}, "!D&GATE&!Q", 0, {"GATE": 0, "D": 1}, "D&!GATE&!Q", 0),
-        LeakageRun({"GATE": 1, "D": 1}, "D&GATE&Q", 1, {"GATE": 0, "D": 0}, "!D&!GATE&Q", 1),
-        LeakageRun({"GATE": 1, "D": 1}, "D&GATE&Q", 1, {"GATE": 0, "D": 1}, "D&!GATE&Q", 1),
+        LeakageRun((LeakageState({"GATE": 1, "D": 0}, "!D&GATE&!Q", 0),
+                    LeakageState({"GATE": 0, "D": 0}, "!D&!GATE&!Q", 0),
+                    LeakageState({"GATE": 0, "D": 1}, "D&!GATE&!Q", 0),
+                    LeakageState({"GATE": 1, "D": 1}, "D&GATE&Q", 1),
+                    LeakageState({"GATE": 0, "D": 1}, "D&!GATE&Q", 1),
+                    LeakageState({"GATE": 0, "D": 0}, "!D&!GATE&Q", 1))),
     ),
     pulse_width="GATE",
 )
+
+def _levels(*pins):
+    return "&".join(("" if level else "!") + pin for pin, level in pins)
+
 
 # The select arcs run with the data inputs apart, as the kit's sg13g2_mux2_2 gives them.
 CKMUX2 = Recipe(
@@ -163,12 +172,13 @@ CKMUX2 = Recipe(
         InputEnergy("A1", {"S": 0, "A0": 0}, "!S"),
     ),
     leakage=(
-        LeakageRun({"S": 0, "A0": 0, "A1": 0}, "!A0&!A1&!S", 0, {"S": 0, "A0": 0, "A1": 1}, "!A0&A1&!S", 0),
-        LeakageRun({"S": 0, "A0": 1, "A1": 0}, "A0&!A1&!S", 1, {"S": 0, "A0": 1, "A1": 1}, "A0&A1&!S", 1),
-        LeakageRun({"S": 1, "A0": 0, "A1": 0}, "!A0&!A1&S", 0, {"S": 1, "A0": 0, "A1": 1}, "!A0&A1&S", 1),
-        LeakageRun({"S": 1, "A0": 1, "A1": 0}, "A0&!A1&S", 0, {"S": 1, "A0": 1, "A1": 1}, "A0&A1&S", 1),
+        LeakageRun(tuple(LeakageState({"S": select, "A0": a0, "A1": a1}, _levels(("A0", a0), ("A1", a1), ("S", select)),
+                                      a1 if select else a0)
+                         for select, a0, a1 in ((0, 0, 0), (0, 0, 1), (0, 1, 1), (0, 1, 0),
+                                                (1, 1, 0), (1, 1, 1), (1, 0, 1), (1, 0, 0)))),
     ),
 )
+
 
 RECIPES = {"icg": ICG, "dlh": DLH, "ckmux2": CKMUX2}
 

@@ -23,6 +23,8 @@ REACH = 0.8
 INFORMATIVE = 0.02
 # glitches below this share of VDD are the solver's noise and steer nothing
 GLITCH_FLOOR = 0.02
+# a lone glitch's next trial lies this share of the quiet bracket below it
+GLITCH_STEP = 16
 # least push-out, as a share of the greatest, of the trials that fix the decision law
 LAW_SPAN = 0.25
 # likely error of a fit of the quiet edge, as a share of the nearest pulse's distance from it,
@@ -285,6 +287,10 @@ class _Searcher:
         self.creeping.append(placed)
         return placed
 
+    def lone_glitch(self, loud):
+        glitch = self.trials[loud].glitch
+        return glitch is not None and GLITCH_FLOOR <= glitch < 1 - QUIET
+
     def quiet_step(self, quiet, loud, punctual):
         """A trial above the fitted edge by the fit's likely error, so that it pulses nearer the edge and
         sharpens the next fit; a fit sure to within the reach aims at the edge itself. A fit at or
@@ -303,6 +309,9 @@ class _Searcher:
         # decision law; the glitch itself shrinks smoothly towards the quiet edge and steers.
         if self.trials[loud].push is None or self.hints.glitchy:
             estimate, count = self.glitch_secant(), None
+            # A lone glitch at the loud end sits just above the edge, so the next trial stays near it.
+            if estimate is None and self.lone_glitch(loud):
+                return _inside(loud - (loud - quiet) / GLITCH_STEP, quiet, loud, self.tolerance)
         else:
             points = [(trial.push, trial.at) for trial in self.informative() if not trial.quiet]
             estimate, count = decision_edge(points, self.hints.tau, self.hints.scale)
@@ -354,18 +363,27 @@ class _Searcher:
                      self.trials[loud].push is None)
 
 
-def search(run, low, high, hints, guesses=None, tolerance=TOLERANCE, steps=STEPS):
+def search(run, low, high, hints, guesses=None, tolerance=TOLERANCE, steps=STEPS, widen=0, floor=None):
     """Both edges of an experiment between low (must be quiet) and high (must be punctual).
 
     run(u) simulates one trial and returns a Trial. guesses may name a first trial for the
     "quiet" and the "punctual" edge. Once trials tell the edges apart, each edge's search
     starts from the bracket they leave it, places at most `steps` trials of its own (what the
-    other's trials show counts for both) and ends with a bracket under `tolerance`.
+    other's trials show counts for both) and ends with a bracket under `tolerance`. An end
+    that fails is moved out by the range's first width up to `widen` times, never below floor.
     """
     if not low < high:
         raise SearchError(f"search range {low:.4g} to {high:.4g} s is empty")
     searcher = _Searcher(run, tolerance, steps, guesses or {}, hints)
     first, last = searcher.simulate(low), searcher.simulate(high)
+    width = high - low
+    for _ in range(widen):
+        if not first.quiet or first.punctual:
+            low = low - width if floor is None else max(low - width, floor)
+            first = searcher.simulate(low)
+        if not last.punctual or last.quiet:
+            high = high + width
+            last = searcher.simulate(high)
     if not first.quiet or first.punctual:
         raise SearchError(f"the range does not bracket the edges: the trial at {low:.4g} s is not quiet")
     if not last.punctual or last.quiet:
