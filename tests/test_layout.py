@@ -1,9 +1,11 @@
 import gdstk
 import pytest
 
-from ixfold import Template, icg, tap
-from ixfold.layout.canvas import LAYERS, upper_metal
+from ixfold import Template, ckmux2, dlh, icg, tap
+from ixfold.circuits import icg as icg_circuit
+from ixfold.layout.canvas import LAYERS, Canvas, Half, upper_metal
 from ixfold.layout.frame import tie_pieces
+from ixfold.layout.stage import draw_stage
 from ixfold.rules import rule
 
 
@@ -14,7 +16,8 @@ def template():
 
 @pytest.fixture(scope="module")
 def cells(template):
-    return [tap(template), icg(template, drive=8, style="drain-inner"), icg(template, drive=8, style="finger")]
+    return [tap(template), icg(template, drive=8, style="drain-inner"), icg(template, drive=8, style="finger"),
+            dlh(template, drive=4), ckmux2(template, drive=8), ckmux2(template, drive=8, style="finger")]
 
 
 def _boxes(cell, layer):
@@ -46,16 +49,14 @@ def test_size_on_site_grid(cells, template):
 
 
 def _crossings(cell, template):
-    """x spans of the poly across the middle tie, overlapping shapes merged."""
+    """x spans of the poly across the middle tie, shapes that touch merged."""
     middle = template.site.row_height
-    spans = sorted((box[0][0], box[1][0]) for box in _boxes(cell, "GatPoly") if box[0][1] < middle < box[1][1])
-    merged = []
-    for x0, x1 in spans:
-        if merged and x0 <= merged[-1][1] + 1e-9:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
-        else:
-            merged.append((x0, x1))
-    return merged
+    number, datatype = LAYERS["GatPoly"]
+    poly = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+    (left, _), (right, _) = cell.bounding_box()
+    line = gdstk.rectangle((left - 1, middle - 0.001), (right + 1, middle + 0.001))
+    pieces = gdstk.boolean(gdstk.boolean(poly, [], "or"), line, "and")
+    return sorted((round(piece.bounding_box()[0][0], 4), round(piece.bounding_box()[1][0], 4)) for piece in pieces)
 
 
 def _middle_ties(cell, template):
@@ -78,6 +79,22 @@ def test_crossings_sit_in_tie_gaps(template):
         for x0, x1 in crossings:
             for (t0, _), (t1, _) in _middle_ties(cell, template):
                 assert x1 + rule("Gat.d") <= t0 + 1e-9 or t1 + rule("Gat.d") <= x0 + 1e-9
+
+
+@pytest.mark.parametrize("make, count", [(lambda template: dlh(template, drive=4), 3),
+                                         (lambda template: ckmux2(template, drive=8), 1)])
+def test_latch_and_mux_crossings_sit_in_tie_gaps(template, make, count):
+    cell = make(template).canvas.cell
+    crossings = _crossings(cell, template)
+    assert len(crossings) == count
+    for x0, x1 in crossings:
+        for (t0, _), (t1, _) in _middle_ties(cell, template):
+            assert x1 + rule("Gat.d") <= t0 + 1e-9 or t1 + rule("Gat.d") <= x0 + 1e-9
+
+
+def test_latch_refuses_the_finger_style(template):
+    with pytest.raises(ValueError):
+        dlh(template, drive=4, style="finger")
 
 
 def test_middle_tie_pieces_keep_area_and_reach_both_edges(cells, template):
@@ -134,3 +151,16 @@ def test_output_fingers_follow_style(template, style, ends, drains):
     straps = [box for box in _boxes(canvas.cell, "Metal1")
               if box[1][1] == pytest.approx(top) and box[0][1] < bottom and left - 1e-9 <= box[0][0] <= right]
     assert len(straps) == drains
+
+
+@pytest.mark.parametrize("feed, pads", [(True, 1), (False, 0)])
+def test_stage_without_feed_has_no_bar_contact(template, feed, pads):
+    circuit = icg_circuit.circuit(8, "drain-inner")
+    canvas = Canvas("stage")
+    half = Half(canvas, template.site.height, upper=False)
+    device_n, device_p = circuit.device("MNOUT"), circuit.device("MPOUT")
+    stage = draw_stage(half, template, device_n, device_p, "drain-inner", 0.2, (0.7, 1.44), (2.18, 3.3), "GCLK",
+                       feed=feed)
+    wire = _boxes(canvas.cell, "Cont")
+    on_bar = [box for box in wire if box[0][1] == pytest.approx(stage.wire[0])]
+    assert len(on_bar) == pads

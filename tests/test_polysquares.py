@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from ixfold import Template, icg, polysquares, tap
+from ixfold import Cell, Template, icg, polysquares, tap
 from ixfold.polysquares import PolySquaresError, check, count
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2)}
@@ -406,7 +406,8 @@ def test_passes_are_limited(tmp_path, monkeypatch):
 # Built cells
 
 CELLS = [("icg", drive, style) for drive in (4, 8, 16) for style in ("drain-inner", "finger")]
-CELLS.append(("tap", None, None))
+CELLS += [("ckmux2", drive, style) for drive in (4, 8) for style in ("drain-inner", "finger")]
+CELLS += [("dlh", 4, "drain-inner"), ("tap", None, None)]
 
 
 @pytest.fixture(scope="module")
@@ -416,7 +417,7 @@ def template():
 
 @pytest.mark.parametrize("family, drive, style", CELLS)
 def test_built_cell_within_bound(tmp_path, template, family, drive, style):
-    cell = tap(template) if family == "tap" else icg(template, drive=drive, style=style)
+    cell = tap(template) if family == "tap" else Cell(template, family, drive, style)
     nets = check(cell.write_gds(tmp_path / f"{cell.name}.gds"))
     if family != "tap":
         assert nets, cell.name

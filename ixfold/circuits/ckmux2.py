@@ -8,14 +8,18 @@ DRIVES = (4, 8)
 UNIT_N = 0.74
 UNIT_P = 1.12
 
-# select inverter
-LOGIC_N = 0.45
-LOGIC_P = 0.62
-
-# clocked inverters, one series stack per finger; each data input sits at the supply end
-TRI_N = 0.45
-TRI_P = 0.62
+# clocked inverters, one series stack per finger; each data input sits at the supply end. The two
+# heights together fill the logic half, which has no room for more, and their split sets the
+# balance of the A0 and A1 edges at both corners
+TRI_N = 0.38
+TRI_P = 0.7
 TRI_STACKS = 2
+
+# select inverter between the two clocked inverters, one finger on each side of its output and
+# each as tall as theirs
+LOGIC_FINGERS = 2
+LOGIC_N = 0.76
+LOGIC_P = 1.4
 
 
 def circuit(drive, style, name=None):
@@ -32,7 +36,7 @@ def circuit(drive, style, name=None):
     )
 
     # select inverter
-    c.add(*pair("SEL", "sn", "S", LOGIC_N, LOGIC_P))
+    c.add(*pair("SEL", "sn", "S", LOGIC_N, LOGIC_P, LOGIC_FINGERS))
 
     # A0 enabled while S is low, A1 while S is high; m = !X
     for data, on_n, on_p, tag in (("A0", "sn", "S", "0"), ("A1", "S", "sn", "1")):

@@ -8,14 +8,16 @@ DRIVES = (4,)
 UNIT_N = 0.74
 UNIT_P = 1.12
 
-# gate inverter, feedback inverter and feedback clocked inverter
+# gate inverter, feedback inverter and feedback clocked inverter; the PMOS band is 0.6 um so
+# that the f pad on the channel track beside it keeps Gat.d from its Activ
 LOGIC_N = 0.45
-LOGIC_P = 0.62
+LOGIC_P = 0.6
 
-# input clocked inverter, which drives the output stage; one series stack per finger
-INPUT_N = 0.45
-INPUT_P = 0.62
-INPUT_STACKS = 2
+# input clocked inverter, which drives the output stage: one stack with the output's PMOS
+# height and an NMOS that gives equal D to Q edges and leaves room for the D feed under it
+INPUT_N = 0.6
+INPUT_P = 1.12
+INPUT_STACKS = 1
 
 
 def circuit(drive, style, name=None):

@@ -29,12 +29,14 @@ def strip_nets(fingers, style):
     raise ValueError(f"output style {style} is not drawn yet")
 
 
-def draw_stage(half, template, device_n, device_p, style, left, n_band, p_band, output, last=None, trim=False):
+def draw_stage(half, template, device_n, device_p, style, left, n_band, p_band, output, last=None, trim=False,
+               feed=True):
     """Both output devices from x = left, NMOS top on n_band's top and PMOS top on p_band's top.
 
     last widens the final strip, which the NAND shares in drain-inner; trim then stops the
     stage's Activ Gat.d short of its right end. Returns the stage's
     geometry, with the gate pad for the wire that feeds the bar from the right.
+    Without feed the bar gets no contact or Metal1, for a gate net that reaches it on GatPoly.
     """
     fingers = device_n.fingers
     if device_p.fingers != fingers or fingers % 2:
@@ -87,10 +89,11 @@ def draw_stage(half, template, device_n, device_p, style, left, n_band, p_band, 
     else:
         pad = snap(contacts[-1] + rule("M1.a") / 2 + rule("M1.b") + size / 2 + rule("M1.c1"))
     half.rect("GatPoly", gates[0] - gate / 2, bar[0], max(gates[-1] + gate / 2, pad + size / 2 + poly), bar[1])
-    half.rect("Cont", pad - size / 2, wire_y, pad + size / 2, wire_y + size)
+    if feed:
+        half.rect("Cont", pad - size / 2, wire_y, pad + size / 2, wire_y + size)
 
-    # the pad's Metal1 caps its contact above and below, so the wire can leave it flush
-    half.rect("Metal1", pad - size / 2, wire_y - rule("M1.c1"), pad + size / 2, wire_y + size + rule("M1.c1"))
+        # the pad's Metal1 caps its contact above and below, so the wire can leave it flush
+        half.rect("Metal1", pad - size / 2, wire_y - rule("M1.c1"), pad + size / 2, wire_y + size + rule("M1.c1"))
 
     # contacts and straps
     metal = rule("M1.a") / 2
