@@ -1,12 +1,14 @@
-import subprocess
+import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ixfold import spice
-from ixfold.benches import edges, fmax
+from ixfold import Cell, Template, spice
+from ixfold.benches import edges, fmax, glitch
 from ixfold.benches.__main__ import main
+from ixfold.library import RELEASE
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -145,8 +147,6 @@ def test_mux_deck_drives_each_data_input_with_its_select():
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("ixf_dlh_4", "latch fmax bench .* is not built yet"),
-    ("ixf_dlhr_4", "latch fmax bench .* is not built yet"),
     ("ixf_tap_dh", "no fmax bench"),
     ("ixf_nothing", "unknown cell"),
 ])
@@ -159,6 +159,8 @@ def test_families_without_a_bench_raise(cell, message):
     ["fmax", "ixf_icg_8", "--netlist", str(CASES / "nokit.spice")],
     ["fmax", "ixf_icg_8", "--netlist", str(CASES / "edges_stuck_as_icg8.spice")],
     ["fmax", "ixf_dlh_4", "--netlist", str(CASES / "edges_rc_as_icg8.spice")],
+    ["fmax", "ixf_dlh_4", "--netlist", str(CASES / "fmax_clock_pin_as_dlh4.spice")],
+    ["fmax", "ixf_dlh_4", "--netlist", str(CASES / "fmax_switch_as_dlh4.spice"), "--corner", "nokit"],
 ])
 def test_bench_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, args):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
@@ -166,28 +168,167 @@ def test_bench_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, args):
     assert capsys.readouterr().out == ""
 
 
+# latch
+
+DLH = fmax.LATCHES["dlh"]
+DLH_PORTS = ["Q", "D", "GATE", "VDD", "VSS"]
+STAND_IN = CASES / "fmax_switch_as_dlh4.spice"
+LOW = fmax.LOW * VDD
+HIGH = fmax.HIGH * VDD
+
+
+def _pulse(text, name, time):
+    """Value of a deck's pulse source at each time."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+    words = re.search(r"pulse\((.*)\)", line).group(1).replace("{vdd}", str(VDD)).split()
+    first, second, delay, rise, fall, width, cycle = map(float, words)
+    corners = [(0.0, first)]
+    for index in range(math.ceil(time[-1] / cycle)):
+        start = delay + index * cycle
+        corners += [(start, first), (start + rise, second), (start + rise + width, second),
+                    (start + rise + width + fall, first)]
+    return np.interp(time, *zip(*corners))
+
+
+def _recorded(name, frequency):
+    period = 1 / frequency
+    time, output = glitch.read_waveform(CASES / name, 1, fmax.stop_time(DLH, period))
+    return period, time, output
+
+
+@pytest.mark.parametrize("cell", ["ixf_dlh_4", "ixf_dll_4", "ixf_dlhr_4"])
+def test_latches_have_a_bench(cell):
+    family, drive = fmax.family_of(cell)
+    assert isinstance(family, fmax.Latch) and drive == 4
+
+
+@pytest.mark.parametrize("cell, gate, ports, held", [
+    ("ixf_dlh_4", "GATE", DLH_PORTS, ""),
+    ("ixf_dll_4", "GATE_N", ["Q", "D", "GATE_N", "VDD", "VSS"], ""),
+    ("ixf_dlhr_4", "GATE", ["Q", "D", "GATE", "RESET_B", "VDD", "VSS"], " vdd"),
+])
+@pytest.mark.parametrize("period", [2e-9, 0.4e-9, 0.2e-9])
+def test_latch_deck_moves_d_a_quarter_period_before_each_opening_gate_edge(cell, gate, ports, held, period):
+    # at 2.5 GHz the gate's ramps leave it fully closed for 33 ps, and at 5 GHz it is a triangle
+    text = fmax.deck(cell, ports, 1 / period, "h.spice", "n.spice", "typ")
+    assert f"Xdut out_q data gate{held} vdd 0 {cell}" in text
+    assert "Cload out_q 0 8e-14" in text
+    assert "wrdata fmax.txt v(out_q)" in text
+
+    time = np.linspace(0, 12 * period, 240001)
+    gate_level = _pulse(text, "Vgate", time)
+    data = _pulse(text, "Vdata", time)
+    opens_rising = gate == "GATE"
+    gate_edges = glitch.crossings(time, gate_level, VDD / 2)
+    data_edges = glitch.crossings(time, data, VDD / 2)
+    assert [rising for _, rising in gate_edges[:4]] == [opens_rising, not opens_rising] * 2
+    assert np.diff([moment for moment, _ in gate_edges]) == pytest.approx(period / 2)
+    assert [rising for _, rising in data_edges[:4]] == [True, False] * 2
+    assert np.diff([moment for moment, _ in data_edges]) == pytest.approx(period)
+
+    # each D edge sits in the closed phase, a quarter period before the gate opens
+    for moment, _ in data_edges:
+        following = next((when, rising) for when, rising in gate_edges if when > moment)
+        assert following[1] is opens_rising
+        assert following[0] - moment == pytest.approx(period / 4)
+        moving = (data > 0.01 * VDD) & (data < 0.99 * VDD) & (np.abs(time - moment) < period / 4)
+        closed = gate_level[moving] if opens_rising else VDD - gate_level[moving]
+        assert closed.max() < 0.02 * VDD
+
+
+def test_latch_run_counts_settling_judged_and_tail_cycles_of_q():
+    text = fmax.deck("ixf_dlh_4", DLH_PORTS, 500e6, "h.spice", "n.spice", "typ")
+    assert "tran 2e-11 5.7e-08 0 2e-11" in text
+    assert fmax.judged_start(DLH, 2e-9) == pytest.approx(1e-9 + 4 * 4e-9)
+
+
+@pytest.mark.parametrize("bad, latch_passes, gate_passes", [(3, True, False), (4, False, False)])
+def test_latch_settles_and_judges_in_cycles_of_q(bad, latch_passes, gate_passes):
+    # Q cycles of PERIOD come from a gate at twice the frequency, and a clock gate at that frequency
+    # would judge the same cycles from two cycles earlier
+    duties = [0.5] * 13
+    duties[bad] = 0.4
+    time, output = _square(duties)
+    assert fmax.passes(DLH, time, [output], VDD, PERIOD / 2) is latch_passes
+    clock_gate, _ = fmax.family_of("ixf_icg_8")
+    assert fmax.passes(clock_gate, time, [output], VDD, PERIOD / 2) is gate_passes
+
+
+def test_recorded_q_at_half_the_gate_frequency_passes():
+    period, time, output = _recorded("fmax_dlh4_500mhz.txt", 500e6)
+    assert fmax.passes(DLH, time, [output], VDD, period)
+    rises = [moment for moment, rising in glitch.crossings(time, output, VDD / 2)
+             if rising and moment > fmax.judged_start(DLH, period)]
+    assert np.diff(rises[:fmax.CYCLES + 1]) == pytest.approx(2 * period, rel=1e-3)
+
+
+def test_recorded_stuck_q_passes_nothing_and_the_search_raises():
+    period, time, output = _recorded("fmax_dlh4_5ghz.txt", 5e9)
+    assert np.ptp(output) < LOW
+    assert not fmax.passes(DLH, time, [output], VDD, period)
+    with pytest.raises(spice.SpiceError, match="fails at 10 MHz"):
+        fmax.search(lambda frequency: fmax.passes(DLH, time, [output], VDD, period))
+
+
+def test_recorded_q_cut_before_the_run_stops_raises(tmp_path):
+    lines = (CASES / "fmax_dlh4_500mhz.txt").read_text().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(spice.SpiceError, match="before the run's stop"):
+        glitch.read_waveform(cut, 1, fmax.stop_time(DLH, 2e-9))
+
+
+def test_stand_in_latch_fmax_matches_hand_value_and_holds_again(tmp_path):
+    # the stand-in's storage node swings 0.6 V +- 0.6 tanh(T / 4RC), and Q follows while that passes 0.3 V
+    hand = 1 / (4 * math.atanh(0.5) * 20e3 * 20e-15)
+    header = tmp_path / "header.spice"
+    header.write_text(spice.model_header(TYP))
+    values = fmax.measure("ixf_dlh_4", VDD, header, STAND_IN, tmp_path / "search", "typ")
+    assert values["trials"] == fmax.TRIALS
+    found = values["fmax_mhz"] * 1e6
+    assert found == pytest.approx(hand, rel=0.03)
+
+    ports = spice.subckt_ports(STAND_IN, "ixf_dlh_4")
+    again = [fmax.trial("ixf_dlh_4", ports, VDD, header, STAND_IN, tmp_path / name, "typ", frequency)
+             for name, frequency in (("at", found), ("above", 1.1 * found))]
+    assert again == [True, False]
+
+
+def test_latch_bench_command_prints_fmax(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["fmax", "ixf_dlh_4", "--netlist", str(STAND_IN), "--dir", str(tmp_path / "run")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"fmax_mhz", "trials"}
+    assert float(printed["trials"]) == fmax.TRIALS
+
+
 # real cell
 
-@pytest.fixture(scope="module")
-def extracted():
-    """The extracted clock gate, built and extracted again so that it matches the current generator."""
-    subprocess.run(["make", "cells"], cwd=ROOT, check=True)
-    subprocess.run(["signoff", "extract", "signoff/central.toml", "ixf_icg_8", "--out", "build/benches/signoff",
-                    "-j", "2"], cwd=ROOT, check=True)
-    netlist = ROOT / "build" / "extracted" / "ixf_icg_8.spice"
-    assert netlist.is_file()
-    return netlist
+REAL_CELLS = ["ixf_icg_8", "ixf_dlh_4"]
+
+
+@pytest.fixture(scope="module", params=REAL_CELLS)
+def extracted(request, tmp_path_factory):
+    """A cell as the current generator draws it, extracted through signoff/cell.toml."""
+    cell = request.param
+    family, drive, style = RELEASE[cell]
+    folder = tmp_path_factory.mktemp(cell)
+    Cell(Template.load("sg13g2_dh"), family, drive, style, name=cell).write_views(folder / "views", verilog=False)
+    netlists = spice.extract(ROOT / "signoff" / "cell.toml", [cell], folder / "signoff", folder / "extracted",
+                             variables=[("cell", cell), ("views", folder / "views")])
+    return cell, netlists[cell]
 
 
 def test_found_fmax_passes_again_and_fails_ten_percent_above(tmp_path, extracted):
+    cell, netlist = extracted
     header = tmp_path / "header.spice"
     header.write_text(spice.model_header(TYP))
-    values = fmax.measure("ixf_icg_8", VDD, header, extracted, tmp_path / "search", "typ")
+    values = fmax.measure(cell, VDD, header, netlist, tmp_path / "search", "typ")
     assert values["trials"] == 16
     found = values["fmax_mhz"] * 1e6
     assert fmax.LOWEST < found < fmax.HIGHEST
 
-    ports = spice.subckt_ports(extracted, "ixf_icg_8")
-    again = [fmax.trial("ixf_icg_8", ports, VDD, header, extracted, tmp_path / name, "typ", frequency)
+    ports = spice.subckt_ports(netlist, cell)
+    again = [fmax.trial(cell, ports, VDD, header, netlist, tmp_path / name, "typ", frequency)
              for name, frequency in (("at", found), ("above", 1.1 * found))]
     assert again == [True, False]

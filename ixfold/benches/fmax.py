@@ -1,10 +1,10 @@
 """Fmax bench: the highest clock frequency that a cell passes with full swing and balanced duty."""
 
 import math
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
-from ..library import RELEASE
 from . import edges, glitch, release_family
 
 LOWEST = 10e6
@@ -20,18 +20,40 @@ DUTY_MAX = 0.55
 STEPS_PER_PERIOD = 100
 WAVEFORM = "fmax.txt"
 
-# The run goes on two periods past the judged cycles, so that an output lagging its clock by up to
-# two periods still shows all of them.
+# The run goes on two output periods past the judged cycles, so that an output lagging its clock by up
+# to two periods still shows all of them.
 TAIL_CYCLES = 2
 
-LATCHES = ("dlh", "dll", "dlhr")
+
+@dataclass(frozen=True)
+class Latch:
+    gate: str
+    data: str
+    output: str
+    opens_low: bool = False
+    held: dict = field(default_factory=dict)
+
+
+LATCHES = {
+    "dlh": Latch("GATE", "D", "Q"),
+    "dll": Latch("GATE_N", "D", "Q", opens_low=True),
+    "dlhr": Latch("GATE", "D", "Q", held={"RESET_B": 1}),
+}
 
 
 def family_of(cell):
-    if cell in RELEASE and RELEASE[cell][0] in LATCHES:
-        raise spice.SpiceError(f"{cell} is a latch, and the latch fmax bench (its gate pin at f and D at f/2,"
-                               " with Q judged over its own period) is not built yet")
-    return release_family(cell, edges.FAMILIES, "fmax")
+    return release_family(cell, {**edges.FAMILIES, **LATCHES}, "fmax")
+
+
+def output_period(family, period):
+    """A latch's Q follows D, which toggles once per gate cycle, so Q runs at half the gate frequency."""
+    return 2 * period if isinstance(family, Latch) else period
+
+
+def output_nodes(family):
+    if isinstance(family, Latch):
+        return ["out_q"]
+    return [f"out_{path.key}" for path in family.paths]
 
 
 # search
@@ -83,18 +105,64 @@ def ramp(period):
     return min(edges.RAMP, period / 2)
 
 
-def clock_source(name, node, period):
-    edge = ramp(period)
-    high = period / 2 - edge
-    return f"{name} {node} 0 pulse(0 {{vdd}} {period / 2:.10g} {edge:.10g} {edge:.10g} {high:.10g} {period:.10g})"
+def square_source(name, node, delay, edge, cycle, falling=False):
+    """Square wave of the given cycle with ramps of edge, its first ramp starting at delay."""
+    high = cycle / 2 - edge
+    first, second = ("{vdd}", "0") if falling else ("0", "{vdd}")
+    return (f"{name} {node} 0 pulse({first} {second} {delay:.10g} {edge:.10g} {edge:.10g} {high:.10g}"
+            f" {cycle:.10g})")
 
 
-def judged_start(period):
-    return period / 2 + SETTLE_CYCLES * period
+def clock_source(name, node, period, falling=False):
+    return square_source(name, node, period / 2, ramp(period), period, falling)
 
 
-def stop_time(period):
-    return judged_start(period) + (CYCLES + TAIL_CYCLES) * period
+def data_ramp(period):
+    # D's ramp shrinks to fit the gate's fully closed time, which is gone at 3 GHz, so one time step is
+    # the floor. With the clock's ramp, D would still be moving above 1.5 GHz as the gate opened, and Q
+    # would follow D's late edge instead of the gate.
+    return max(min(edges.RAMP, period / 2 - ramp(period)), period / STEPS_PER_PERIOD)
+
+
+def data_source(name, node, period):
+    # each D edge crosses 50% a quarter period before the gate opens, midway through its closed time
+    edge = data_ramp(period)
+    middle = period / 4 + ramp(period) / 2
+    return square_source(name, node, middle - edge / 2, edge, 2 * period)
+
+
+def judged_start(family, period):
+    """The opening gate edge, or clock edge, that begins the first judged output cycle."""
+    return period / 2 + SETTLE_CYCLES * output_period(family, period)
+
+
+def stop_time(family, period):
+    return judged_start(family, period) + (CYCLES + TAIL_CYCLES) * output_period(family, period)
+
+
+def _clock_paths(cell, ports, family, drive, period):
+    lines = []
+    for path in family.paths:
+        nets = dict(edges.SUPPLIES)
+        nets.update({pin: "vdd" if level else "0" for pin, level in path.held.items()})
+        nets[path.pin] = f"in_{path.key}"
+        nets[family.output] = f"out_{path.key}"
+        lines.append(clock_source(f"Vin_{path.key}", f"in_{path.key}", period))
+        lines.append(edges.instance(f"Xdut_{path.key}", ports, cell, nets))
+        lines.append(f"Cload_{path.key} out_{path.key} 0 {drive * edges.LOAD_PER_DRIVE:.6g}")
+    return lines
+
+
+def _latch(cell, ports, family, drive, period):
+    nets = dict(edges.SUPPLIES)
+    nets.update({pin: "vdd" if level else "0" for pin, level in family.held.items()})
+    nets.update({family.gate: "gate", family.data: "data", family.output: "out_q"})
+    return [
+        clock_source("Vgate", "gate", period, falling=family.opens_low),
+        data_source("Vdata", "data", period),
+        edges.instance("Xdut", ports, cell, nets),
+        f"Cload out_q 0 {drive * edges.LOAD_PER_DRIVE:.6g}",
+    ]
 
 
 def deck(cell, ports, frequency, header, netlist, corner_name):
@@ -108,20 +176,14 @@ def deck(cell, ports, frequency, header, netlist, corner_name):
         "Vdd vdd 0 {vdd}",
     ]
 
-    # one instance per clock path
-    for path in family.paths:
-        nets = dict(edges.SUPPLIES)
-        nets.update({pin: "vdd" if level else "0" for pin, level in path.held.items()})
-        nets[path.pin] = f"in_{path.key}"
-        nets[family.output] = f"out_{path.key}"
-        lines.append(clock_source(f"Vin_{path.key}", f"in_{path.key}", period))
-        lines.append(edges.instance(f"Xdut_{path.key}", ports, cell, nets))
-        lines.append(f"Cload_{path.key} out_{path.key} 0 {drive * edges.LOAD_PER_DRIVE:.6g}")
+    # a latch has one instance, a clock gate or mux one per clock path
+    instances = _latch if isinstance(family, Latch) else _clock_paths
+    lines += instances(cell, ports, family, drive, period)
 
-    outputs = " ".join(f"v(out_{path.key})" for path in family.paths)
+    outputs = " ".join(f"v({node})" for node in output_nodes(family))
     lines += [
         ".control",
-        f"tran {step:.10g} {stop_time(period):.10g} 0 {step:.10g}",
+        f"tran {step:.10g} {stop_time(family, period):.10g} 0 {step:.10g}",
         f"wrdata {WAVEFORM} {outputs}",
         ".endc",
         ".end",
@@ -129,8 +191,14 @@ def deck(cell, ports, frequency, header, netlist, corner_name):
     return "\n".join(lines) + "\n"
 
 
+def passes(family, time, outputs, vdd, period):
+    """True if every output judges clean over its own period."""
+    start = judged_start(family, period)
+    return all(judge(time, output, vdd, start) for output in outputs)
+
+
 def trial(cell, ports, vdd, header, netlist, folder, corner_name, frequency, budget=None):
-    """One run at frequency in its own folder; True if every clock path passes."""
+    """One run at frequency in its own folder; True if every output passes."""
     family, _ = family_of(cell)
     folder = Path(folder)
     waveform = folder / WAVEFORM
@@ -140,8 +208,8 @@ def trial(cell, ports, vdd, header, netlist, folder, corner_name, frequency, bud
     if result.transients != 1:
         raise spice.SpiceError(f"{result.log}: {result.transients} transient analyses, not 1")
     period = 1 / frequency
-    time, *outputs = glitch.read_waveform(waveform, len(family.paths), stop_time(period))
-    return all(judge(time, output, vdd, judged_start(period)) for output in outputs)
+    time, *outputs = glitch.read_waveform(waveform, len(output_nodes(family)), stop_time(family, period))
+    return passes(family, time, outputs, vdd, period)
 
 
 def measure(cell, vdd, header, netlist, folder, corner_name):
