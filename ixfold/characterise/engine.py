@@ -148,7 +148,7 @@ def _arc_point(run, setting, slew, load, arc=None, held_levels=None):
     positive = arc.timing_sense == "positive_unate"
     first, second = ("rise", "fall") if positive else ("fall", "rise")
     ramp = full_ramp(slew)
-    half = ramp + SETTLE + ramp
+    half = ramp + setting.recipe.settle + ramp
     rise_start, fall_start, stop = START, START + half, START + 2 * half
     waves = {pin: held(level, vdd) for pin, level in held_levels.items()}
     waves[arc.related_pin] = pulse(rise_start, ramp, half, vdd)

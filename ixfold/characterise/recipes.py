@@ -99,6 +99,8 @@ class Recipe:
     pulse_width: str = None
     # level of the data input that makes the output pulse with the clock
     enabling: int = 1
+    # time that a delay run leaves for the output to settle after each input ramp
+    settle: float = 1e-9
 
     @property
     def arc(self):
@@ -159,6 +161,8 @@ CKMUX2 = Recipe(
     kind="logic",
     inputs=("A0", "A1", "S"),
     output="X",
+    # at slow and the largest load X is still 2% short of its rail 1 ns after the input ramp
+    settle=2e-9,
     arcs=(
         DelayArc("X", "A0", "positive_unate", {"S": 0, "A1": 0}, sides=({"S": 0, "A1": 1},)),
         DelayArc("X", "A1", "positive_unate", {"S": 1, "A0": 0}, sides=({"S": 1, "A0": 1},)),
