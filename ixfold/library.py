@@ -15,5 +15,5 @@ RELEASE = {
 
 # cells that each sign-off configuration builds and judges
 CONFIGS = {
-    "central": ["ixf_tap_dh", "ixf_icg_8"],
+    "central": ["ixf_tap_dh", "ixf_icg_8", "ixf_dlh_4", "ixf_ckmux2_8"],
 }
