@@ -40,8 +40,8 @@ def test_rebuilt_views_are_own_cells_only(name):
 
 def test_foreign_view_is_found():
     config = _config("central")
-    config["rebuilt"].append({"committed": "views/cdl/ixf_dlh_4.cdl", "built": "build/cdl/ixf_dlh_4.cdl"})
-    assert foreign_views(config) == ["ixf_dlh_4"]
+    config["rebuilt"].append({"committed": "views/cdl/ixf_dll_4.cdl", "built": "build/cdl/ixf_dll_4.cdl"})
+    assert foreign_views(config) == ["ixf_dll_4"]
 
 
 @pytest.mark.parametrize("name", sorted(CONFIGS))
