@@ -3,8 +3,8 @@ import re
 import pytest
 
 from ixfold.characterise.liberty import write_liberty
-from ixfold.characterise.model import Arc, Characterised, Constraint, Corner, Pin, Table
-from ixfold.circuits import icg, tap
+from ixfold.characterise.model import Arc, Characterised, Constraint, Corner, Pin, PulseWidth, Table
+from ixfold.circuits import ckmux2, dlh, icg, tap
 from ixfold.verilog import VerilogError, verilog_text
 
 SLEWS = [0.02, 0.1, 0.33, 0.64, 1.26]
@@ -110,3 +110,98 @@ def test_garbled_liberty_raises(project):
 
 def test_tap_needs_no_liberty(project):
     assert verilog_text(tap.circuit()).endswith("module ixf_tap_dh ();\nendmodule\n")
+
+
+# latch and clock mux
+
+LOADS_4 = [0.0032, 0.016, 0.04, 0.08, 0.16]
+
+
+def latch_figures(step=0.001):
+    def delay(base):
+        return _table(base, step, SLEWS, LOADS_4)
+
+    def constraint(base):
+        return _table(base, step, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+
+    def arc(related, base, sense, timing_type="combinational"):
+        return Arc("Q", related, sense, delay(base), delay(0.05), delay(base + 0.1), delay(0.04), delay(0.02),
+                   delay(0.01), timing_type=timing_type)
+
+    width = Table(list(CONSTRAINT_SLEWS), [round(0.15 + step * index, 6) for index in range(3)])
+    return Characterised(
+        cell="ixf_dlh_4", family="dlh", corner=Corner("typ", "tt", 1.2, 25), area=36.288,
+        pins=[Pin("D", "input", 0.003, 0.003), Pin("GATE", "input", 0.0046, 0.0046),
+              Pin("Q", "output", max_capacitance=0.16)],
+        arcs=[arc("D", 0.2, "positive_unate"), arc("GATE", 0.4, "non_unate", "rising_edge")],
+        constraints=[Constraint("D", "GATE", "setup_falling", constraint(0.3), constraint(0.17)),
+                     Constraint("D", "GATE", "hold_falling", constraint(-0.24), constraint(-0.13))],
+        pulse_widths=[PulseWidth("GATE", width)],
+    )
+
+
+def mux_figures(step=0.001):
+    def delay(base):
+        return _table(base, step, SLEWS, LOADS_8)
+
+    def arc(related, base, sense, when=""):
+        return Arc("X", related, sense, delay(base), delay(0.05), delay(base + 0.1), delay(0.04), delay(0.02),
+                   delay(0.01), when=when)
+
+    return Characterised(
+        cell="ixf_ckmux2_8", family="ckmux2", corner=Corner("typ", "tt", 1.2, 25), area=39.9168,
+        pins=[Pin("A0", "input", 0.004, 0.004), Pin("A1", "input", 0.004, 0.004), Pin("S", "input", 0.008, 0.008),
+              Pin("X", "output", max_capacitance=0.32)],
+        arcs=[arc("A0", 0.2, "positive_unate"), arc("A1", 0.3, "positive_unate"),
+              arc("S", 0.5, "negative_unate", "A0&!A1"), arc("S", 0.6, "positive_unate", "!A0&A1")],
+    )
+
+
+@pytest.mark.parametrize("step", [0.001, -0.001])
+def test_latch_values_by_arc_type_and_pulse_width(project, step):
+    write_liberty(latch_figures(step), project / "views/lib/typ/ixf_dlh_4.lib")
+    text = verilog_text(dlh.circuit(4, "drain-inner"))
+
+    # second slew row, fourth load column (0.08 pF = 4 x 20 fF); constraints at [1][1]
+    def at(base, row, column, columns):
+        return f"{base + step * (row * columns + column):.6g}"
+
+    assert specify(text) == [
+        f"(D => Q) = ({at(0.2, 1, 3, 5)}, {at(0.3, 1, 3, 5)})",
+        f"(posedge GATE => (Q +: D)) = ({at(0.4, 1, 3, 5)}, {at(0.5, 1, 3, 5)})",
+        f"$setuphold(negedge GATE, posedge D, {at(0.3, 1, 1, 3)}, {at(-0.24, 1, 1, 3)})",
+        f"$setuphold(negedge GATE, negedge D, {at(0.17, 1, 1, 3)}, {at(-0.13, 1, 1, 3)})",
+        f"$width(posedge GATE, {0.15 + step:.6g})",
+    ]
+
+
+@pytest.mark.parametrize("step", [0.001, -0.001])
+def test_mux_select_delays_by_their_condition(project, step):
+    write_liberty(mux_figures(step), project / "views/lib/typ/ixf_ckmux2_8.lib")
+    text = verilog_text(ckmux2.circuit(8, "drain-inner"))
+
+    def at(base):
+        return f"{base + step * 8:.6g}"
+
+    assert specify(text) == [
+        f"(A0 => X) = ({at(0.2)}, {at(0.3)})",
+        f"(A1 => X) = ({at(0.3)}, {at(0.4)})",
+        f"if (A0 & !A1) (S => X) = ({at(0.5)}, {at(0.6)})",
+        f"if (!A0 & A1) (S => X) = ({at(0.6)}, {at(0.7)})",
+    ]
+
+
+def test_mux_without_a_select_condition_raises(project):
+    changed = mux_figures()
+    changed.arcs = changed.arcs[:3]
+    write_liberty(changed, project / "views/lib/typ/ixf_ckmux2_8.lib")
+    with pytest.raises(VerilogError, match="when !A0&A1"):
+        verilog_text(ckmux2.circuit(8, "drain-inner"))
+
+
+def test_latch_without_pulse_width_raises(project):
+    changed = latch_figures()
+    changed.pulse_widths = []
+    write_liberty(changed, project / "views/lib/typ/ixf_dlh_4.lib")
+    with pytest.raises(VerilogError, match="min_pulse_width"):
+        verilog_text(dlh.circuit(4, "drain-inner"))
