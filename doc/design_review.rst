@@ -53,10 +53,10 @@ this project that covers it.
        seeded from the neighbouring grid point with at most 8 steps, and
        planted faults only in the central configuration.
      - ``tests/test_characterise.py::test_session_stops_one_analysis_past_its_budget``.
-       ``make lib`` prints each corner's count; ixf_icg_8 takes 253
-       analyses at typ and 271 at slow. The search may take up to 10 steps
-       per edge, not 8, and stands in signoff/pending as
-       ``characterise:search-steps``.
+       ``make lib`` prints each corner's count. ixf_icg_8 takes 251 and 269
+       analyses at typ and slow, ixf_dlh_4 290 and 297, ixf_ckmux2_8 163 at
+       both. The search may take up to 10 steps per edge, not 8, and stands
+       in signoff/pending as ``characterise:search-steps``.
    * - R4
      - high
      - A criterion of "the output reaches its rail" puts a clock gate's setup
@@ -86,7 +86,12 @@ this project that covers it.
      - ``tests/test_spice.py`` (a failed measure raises),
        ``tests/test_fmax.py`` (an unbracketed search raises at both ends; the
        real cell passes a second simulation at its fmax and fails one at 1.1
-       times it). The latch fmax bench is not built yet.
+       times it, for ixf_icg_8 and ixf_dlh_4), and
+       ``test_recorded_q_at_half_the_gate_frequency_passes`` and
+       ``test_recorded_stuck_q_passes_nothing_and_the_search_raises`` on
+       recorded waveforms. The search does not catch a cell that
+       fails in a band below a frequency it passes at; ixf_dlh_4 at typ does,
+       and signoff/pending lists it as ``bench:fmax-latch-search``.
    * - R6
      - medium
      - The style was not part of the cell name, so a sweep wrote nine layouts
@@ -151,7 +156,7 @@ this project that covers it.
        characterisation.
      - The faults check of ``signoff run signoff/central.toml`` catches
        icg_latch_as_and, icg_clk_gate_swapped and output_finger_dropped.
-       ckmux2_select_swapped waits for the clock mux.
+       ckmux2_select_swapped, whose build remakes only ixf_ckmux2_8.
    * - R12
      - medium
      - The kit's junction parameters give drain-inner 20 to 30% less junction
@@ -205,9 +210,9 @@ this project that covers it.
        kit cell of the same function.
      - The locked bounds use sg13g2_dllrq_1, sg13g2_dlhrq_1 and
        sg13g2_mux2_1. We copy the lock as it is.
-     - The goals and lock checks of ``signoff run signoff/central.toml``.
-       ixf_dlh_4 and ixf_ckmux2_8 are not built yet and their goals stand in
-       signoff/pending.
+     - The goals and lock checks of ``signoff run signoff/central.toml``:
+       ixf_dlh_4 passes at 10 sites (36.29 um² against 45.36) and
+       ixf_ckmux2_8 at 11 sites (39.92 um² against 41.74).
    * - C4
      - medium
      - With the taller output fingers, a tap-split p+ tie column's implant
@@ -222,7 +227,13 @@ this project that covers it.
      - An AOI22 clock mux puts one data PMOS at the supply and the other at the
        output, so its two data paths cannot match.
      - Two tri-state inverters into one node, then the output inverter.
-     - Not yet covered. Waits for ixf_ckmux2_8 and its edge bench.
+     - ``edges_ixf_ckmux2_8`` prints each path's rise, fall and skew and
+       ``skew_ps``, the larger path skew, which the locked row holds at 15 ps
+       (7.4 ps at typ and 7.2 ps at slow). ``tests/test_edges.py`` and
+       ``tests/test_mux_edges.py`` check that skew_ps follows the worse path
+       whichever it is, that a missing measure of either path fails the run,
+       and the four delays against a second simulation of the extracted
+       cell.
    * - C6
      - low
      - An ideal clock source hides the larger load that our clock pin puts on

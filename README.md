@@ -43,20 +43,59 @@ reports/compare.md sets our cell beside the kit composite, both driven through s
 
 The same generator draws ixf_icg_4 in 10 sites (its bound is 11) and ixf_icg_16 in 23 sites (its bound is 20). Both reuse the drive-8 NAND, and neither is in a sign-off configuration yet.
 
+## The latch
+
+ixf_dlh_4 is 10 sites wide (36.29 um²) against 45.36 um² for sg13g2_dlhq_1 followed by sg13g2_buf_4. The lower half holds the 4-finger output inverter and the input clocked inverter, which shares the stage's last source strip, so the storage node m reaches the output gate on Metal1. The upper half holds the gate inverter, the feedback inverter and the feedback clocked inverter. GATE, its inverse gn and m cross the middle on three gate columns in one gap of the tie strip.
+
+| device | NMOS (um) | PMOS (um) |
+|---|---|---|
+| input clocked inverter, one stack | 0.60 | 1.12 |
+| gate, feedback and feedback clocked inverters | 0.45 | 0.60 |
+| output inverter, 4 fingers | 2.96 | 4.48 |
+
+The clocked inverter at the input drives the output gate with a fanout of about 4. Through sg13g2_buf_2 (reports/compare.md), ours is faster than the composite from D and from GATE at both corners. The misses are its GATE pin (4.6 fF against 3.0 fF) and its GATE to Q skew (44.5 ps at typ), because Q falls through the input stack's series PMOS.
+
+## The clock mux
+
+ixf_ckmux2_8 is 11 sites wide (39.92 um²) against 41.74 um² for sg13g2_mux2_1 followed by sg13g2_buf_8. The lower half holds the 8-finger output inverter alone. Its gate bar runs on past the stage and crosses the middle once, at the right edge, to a pad beside the middle rail. The upper half is mirrored about the select inverter's output: the A0 clocked inverter (enabled while S is low) on the left, the A1 one on the right, each in two series stacks whose internal nodes are uncontacted 0.18 um strips. Each data input sits at the supply end of its own stacks, so the two paths match.
+
+The clocked inverters' fingers are 0.38 um (NMOS) and 0.70 um (PMOS), chosen for edge balance. `signoff sim signoff/central.toml edges_ixf_ckmux2_8` at commit a6152c7 gives, at 160 fF with a 100 ps input ramp:
+
+| corner | A0 rise / fall (ps) | A1 rise / fall (ps) | skew_ps | limit (ps) |
+|---|---|---|---|---|
+| typ | 284.8 / 289.0 | 283.0 / 290.4 | 7.4 | 15 |
+| slow | 447.1 / 439.9 | 444.1 / 442.5 | 7.2 | 15 |
+
+The mux is slower than sg13g2_mux2_2 followed by sg13g2_buf_8 on every edge, by 7 to 17% in reports/compare.md, and that miss is listed. In 11 sites the clocked inverters' bands add up to 1.08 um, and the stage that drives m takes about half the delay.
+
 ## Characterisation
 
-`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. For ixf_icg_8, `make lib` at commit f553f77 gave these figures:
+`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make views` for commit ab52fc6 gave these figures, delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
 
-| corner | analyses | CLK to GCLK rise / fall (ps) | GATE setup rising / falling (ps) | CLK pin (fF) |
+| cell | corner | analyses | delays, rise / fall (ps) | constraints (ps) |
 |---|---|---|---|---|
-| typ | 253 | 178.8 / 176.6 | 139.5 / 226.7 | 9.2 |
-| slow | 271 | 275.1 / 264.9 | 210.8 / 295.3 | 8.9 |
+| ixf_icg_8 | typ | 251 | CLK to GCLK 178.8 / 176.6 | GATE setup rising / falling 139.5 / 226.7 |
+| ixf_icg_8 | slow | 269 | CLK to GCLK 275.1 / 264.9 | GATE setup rising / falling 210.8 / 295.3 |
+| ixf_dlh_4 | typ | 290 | D to Q 233.8 / 243.3, GATE to Q 218.7 / 266.4 | D setup 315.1 / 175.4, hold -247.1 / -133.1, GATE pulse 311.5 |
+| ixf_dlh_4 | slow | 297 | D to Q 367.5 / 375.1, GATE to Q 342.0 / 410.0 | D setup 416.2 / 246.9, hold -323.7 / -186.7, GATE pulse 395.8 |
+| ixf_ckmux2_8 | typ | 163 | A0 to X 270.8 / 276.0, A1 to X 268.8 / 277.5 | none |
+| ixf_ckmux2_8 | slow | 163 | A0 to X 432.4 / 425.1, A1 to X 429.0 / 427.9 | none |
 
-Delays are at a 0.06 ns input slew and 160 fF, setups at 0.2 ns on both pins. Both libraries pass signoff's liberty and arcs checks. The glitch bench sees no pulse while GATE toggles with CLK high, and the fmax bench gives 2403 MHz at typ and 1650 MHz at slow. reports/kit_lgcp_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
+The latch is the one near the limit of 300 analyses per cell and corner. Its searches take their nominal delays from its own D and GATE arcs, and its quiet edges are found from the size of Q's glitch, which keeps it at 297 at slow. Every library passes signoff's liberty and arcs checks, including the latch's pulse width and its setup and hold on both D edges.
+
+The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. The fmax bench gives these figures in `signoff run signoff/central.toml` on the tree of commit ab52fc6 (not bound, compared with the kit):
+
+| cell | typ (MHz) | slow (MHz) |
+|---|---|---|
+| ixf_icg_8 | 2403 | 1650 |
+| ixf_dlh_4 | 3000, see below | 1280 |
+| ixf_ckmux2_8 | 1825 | 1157 |
+
+The fmax search bisects on the assumption that a cell passing at one frequency passes at every lower one. ixf_dlh_4 at typ breaks that: it fails from 2.0 to 2.25 GHz, where Q's duty reaches 55.1%, and passes again up to 2.8 GHz, so about 1.8 GHz is the figure to use. signoff/pending lists this. reports/kit_lgcp_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
 
 ## Status
 
-Built so far are ixf_tap_dh and ixf_icg_8, with layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches, three planted faults, `ixfold compare` and `ixfold lib`. The other cells, the routed block, the fourth fault and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
+Built and signed off in signoff/central.toml, except for the routed block, are ixf_tap_dh, ixf_icg_8, ixf_dlh_4 and ixf_ckmux2_8: layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches and all four planted faults. The other cells, the routed block and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
 
 ## Set-up
 
@@ -88,8 +127,10 @@ From the command line:
 |---|---|
 | `ixfold cell icg --drive 8 --style drain-inner --out build/` | one clock gate: its views, its extracted netlist, Liberty at typ (`--corners typ,slow` for both) and Verilog |
 | `ixfold lib --corners typ,slow` | every cell of the central configuration, extracted and characterised, into build/lib |
+| `ixfold cell dlh --drive 4` | the D latch, the same way |
+| `ixfold cell ckmux2 --drive 8 --style drain-inner` | the clock mux, the same way |
 | `ixfold cell tap` | the double-height tie cell |
-| `ixfold compare` | ixf_icg_8 beside sg13g2_lgcp_1 with sg13g2_buf_8 after extraction, written to reports/compare.md |
+| `ixfold compare` | the three central logic cells beside their kit composites after extraction, written to reports/compare.md |
 | `make views` | characterises the cells, then rebuilds them and copies their Liberty, CDL, LEF and Verilog into views/ |
 | `make template` | reads the kit again and regenerates the template table |
 | `make clean` | removes build/ |
