@@ -30,8 +30,11 @@ this project that covers it.
        gate) crosses on GatPoly through a gap in the middle tie strip. The
        stock power grid is kept.
      - ``tests/test_layout.py::test_no_metal2_or_above`` and
-       ``test_only_poly_crosses_the_middle``. The routed block's LVS is not yet
-       covered and waits for the central block.
+       ``test_only_poly_crosses_the_middle``. The routed check of
+       ``signoff run signoff/central.toml`` runs DRC and LVS on block/central,
+       routed by ORFS with the stock grid, in which the clock mux and the
+       latch are fixed under the two TopMetal1 stripes so that the grid's
+       via stacks land on their rails.
    * - R2
      - high
      - The central configuration compared the committed Liberty and Verilog of

@@ -68,6 +68,36 @@ The clocked inverters' fingers are 0.38 um (NMOS) and 0.70 um (PMOS), chosen for
 
 The mux is slower than sg13g2_mux2_2 followed by sg13g2_buf_8 on every edge, by 7 to 17% in reports/compare.md, and that miss is listed. In 11 sites the clocked inverters' bands add up to 1.08 um, and the stage that drives m takes about half the delay.
 
+## The routed block
+
+block/central is a small clock-gated register design that ORFS places and routes on the ihp-sg13g2 platform with the platform's own power grid. `make block` builds it in build/block/central and leaves 6_final.odb and 6_final.gds there, which the `[routed]` table of signoff/central.toml names.
+
+| part | what it does |
+|---|---|
+| clock_mux (ixf_ckmux2_8) | chooses clk_a or clk_b by clk_sel |
+| gate_a (ixf_icg_8) | gates bank a, eight sg13g2_dfrbpq_1 instantiated by name |
+| gate_b_0 (ixf_icg_8) | gates bank b, an eight-bit shift register with an enable, inferred by Yosys's clockgate pass from our Liberty |
+| lockup (ixf_dlh_4) | passes bank a's last bit to bank b while the clock is low |
+| ixf_tap_1 to ixf_tap_14 (ixf_tap_dh) | ties at both ends of every double-height row |
+
+The clock mux and the latch are fixed under the grid's two TopMetal1 stripes, so its Metal1-to-TopMetal1 via stacks land on their rails. reports/central_rows.md lists every double-height instance of the routed database with its first kit row, all of them on an even row pair, and `make block` fails if one is not.
+
+### Using the cells in your own ORFS design
+
+We add the cells to a design in the same way in block/central/config.mk:
+
+| variable | value |
+|---|---|
+| ADDITIONAL_LEFS | build/lef/ixfold_site.lef first, then build/lef/CELL.lef for each cell |
+| ADDITIONAL_LIBS | views/lib/typ/CELL.lib for each cell that has outputs |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | the same files from views/lib/typ and views/lib/slow; the ihp-sg13g2 platform builds its Liberty lists from these and not from ADDITIONAL_LIBS |
+| ADDITIONAL_GDS | build/gds/CELL.gds for each cell |
+| ADDITIONAL_SITES | IxfDoubleSite, so that the floorplan makes double-height rows on every even pair of kit rows |
+| TAPCELL_TCL | a script that places ixf_tap_dh, such as block/central/tapcell.tcl (the platform's own places no ties) |
+| OR_SEED, NUM_CORES | a fixed seed for detailed routing, and the cores to use |
+
+Yosys infers our clock gate when the clockgate pass is given our Liberty (`clockgate -liberty views/lib/typ/ixf_icg_8.lib`). ORFS's synthesis script does not run that pass, so block/central/gate.tcl runs it on the RTL first, and ORFS synthesises the result. The SDC must not let two clocks reach the same net, because OpenROAD's CTS stops with CTS-0114 when they do, so block/central/constraint.sdc defines the muxed clock at the mux's output and a generated clock at each clock gate's output.
+
 ## Characterisation
 
 `ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make views` for commit ab52fc6 gave these figures, delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
@@ -95,7 +125,7 @@ The fmax search bisects on the assumption that a cell passing at one frequency p
 
 ## Status
 
-Built and signed off in signoff/central.toml, except for the routed block, are ixf_tap_dh, ixf_icg_8, ixf_dlh_4 and ixf_ckmux2_8: layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches and all four planted faults. The other cells, the routed block and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
+Built and signed off in signoff/central.toml are ixf_tap_dh, ixf_icg_8, ixf_dlh_4 and ixf_ckmux2_8: layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches, all four planted faults and the routed block. The other cells of the release, the full configuration with its block and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
 
 ## Set-up
 
@@ -104,7 +134,7 @@ These two commands do all set-up on a fresh machine that has the tools below:
 | command | what it does |
 |---|---|
 | `make install cells` | installs the package with its test extra, then builds the central configuration's cells into build/gds, build/cdl, build/lef and build/verilog |
-| `make install check` | installs, runs the unit tests, builds and characterises the cells, runs `signoff run signoff/central.toml` and prints the pending list |
+| `make install check` | installs, runs the unit tests, builds and characterises the cells, places and routes block/central, runs `signoff run signoff/central.toml` and prints the pending list |
 
 The package needs Python 3.11 and installs gdstk (the layout writer), klayout, click and numpy. We pin no versions, so which versions pip installs is up to pip. The project also needs these tools on the machine:
 
@@ -114,7 +144,7 @@ The package needs Python 3.11 and installs gdstk (the layout writer), klayout, c
 | KLayout | the kit's DRC deck and reading the kit's LEF and GDS |
 | Magic, Netgen | extraction and LVS inside `signoff` |
 | ngspice | characterisation and benches |
-| OpenROAD flow scripts ($FLOW_HOME) | the routed block |
+| OpenROAD flow scripts ($FLOW_HOME), with Yosys and OpenROAD | the routed block |
 | the IHP SG13G2 kit ($PDK_ROOT/ihp-sg13g2) | layers, rules, models and the kit cells |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending, and that is where the project stands today. The style study will run only the drc, lvs and pex checks, so its verdict is `SIGNOFF PARTIAL` by design.
@@ -131,6 +161,7 @@ From the command line:
 | `ixfold cell ckmux2 --drive 8 --style drain-inner` | the clock mux, the same way |
 | `ixfold cell tap` | the double-height tie cell |
 | `ixfold compare` | the three central logic cells beside their kit composites after extraction, written to reports/compare.md |
+| `make block` | block/central through Yosys's clockgate pass and ORFS, into build/block/central |
 | `make views` | characterises the cells, then rebuilds them and copies their Liberty, CDL, LEF and Verilog into views/ |
 | `make template` | reads the kit again and regenerates the template table |
 | `make clean` | removes build/ |
