@@ -87,12 +87,17 @@ def _icg_specify(circuit, liberty):
     return lines
 
 
+def _module(circuit, body, specify):
+    """The module with its signal ports, the behaviour in body and the specify block."""
+    signals = [port for port in circuit.ports if port not in ("VDD", "VSS")]
+    lines = [f"module {circuit.name} ({', '.join(signals)});"]
+    lines += [f"  {circuit.directions[port].lower()} {port};" for port in signals]
+    return ("\n".join(lines) + "\n" + body + "\n  specify\n" + "".join(line + "\n" for line in specify)
+            + "  endspecify\nendmodule\n")
+
+
 def _icg(circuit, liberty):
-    return (
-        f"module {circuit.name} (GCLK, CLK, GATE);\n"
-        "  output GCLK;\n"
-        "  input CLK;\n"
-        "  input GATE;\n"
+    body = (
         "  reg enable;\n"
         "\n"
         "  // latch, transparent while CLK is low\n"
@@ -101,12 +106,8 @@ def _icg(circuit, liberty):
         "      enable <= GATE;\n"
         "\n"
         "  assign GCLK = CLK & enable;\n"
-        "\n"
-        "  specify\n"
-        + "".join(line + "\n" for line in _icg_specify(circuit, liberty))
-        + "  endspecify\n"
-        "endmodule\n"
     )
+    return _module(circuit, body, _icg_specify(circuit, liberty))
 
 
 def _latch_specify(circuit, liberty):
@@ -131,23 +132,15 @@ def _latch_specify(circuit, liberty):
 
 
 def _latch(circuit, liberty):
-    return (
-        f"module {circuit.name} (Q, D, GATE);\n"
-        "  output Q;\n"
-        "  input D;\n"
-        "  input GATE;\n"
+    body = (
         "  reg Q;\n"
         "\n"
         "  // transparent while GATE is high\n"
         "  always @(D or GATE)\n"
         "    if (GATE)\n"
         "      Q <= D;\n"
-        "\n"
-        "  specify\n"
-        + "".join(line + "\n" for line in _latch_specify(circuit, liberty))
-        + "  endspecify\n"
-        "endmodule\n"
     )
+    return _module(circuit, body, _latch_specify(circuit, liberty))
 
 
 def _mux_specify(circuit, liberty):
@@ -164,20 +157,7 @@ def _mux_specify(circuit, liberty):
 
 
 def _mux(circuit, liberty):
-    return (
-        f"module {circuit.name} (X, A0, A1, S);\n"
-        "  output X;\n"
-        "  input A0;\n"
-        "  input A1;\n"
-        "  input S;\n"
-        "\n"
-        "  assign X = S ? A1 : A0;\n"
-        "\n"
-        "  specify\n"
-        + "".join(line + "\n" for line in _mux_specify(circuit, liberty))
-        + "  endspecify\n"
-        "endmodule\n"
-    )
+    return _module(circuit, "\n  assign X = S ? A1 : A0;\n", _mux_specify(circuit, liberty))
 
 
 def _tap(circuit, liberty):
