@@ -23,6 +23,8 @@ QUIET_WINDOW = 0.2e-9
 CLOCK_HIGH = 1e-9
 TAIL = 1e-9
 LEAKAGE_OPEN = 1e-9
+# time that an input energy run holds its preset levels before the measured part
+PRESET = 1e-9
 LEAKAGE_STOP = 1e-6
 
 # output within this share of VDD of its rail at the end of each half of a delay run
@@ -332,9 +334,8 @@ def _preset(entry, vdd):
     if not entry.preset:
         return {}, 0.0
     ramp = full_ramp(SLEWS[0])
-    offset = LEAKAGE_OPEN + ramp
-    waves = {pin: [(0, level * vdd), (LEAKAGE_OPEN, level * vdd)] for pin, level in entry.preset.items()}
-    return waves, offset
+    waves = {pin: [(0, level * vdd), (PRESET, level * vdd)] for pin, level in entry.preset.items()}
+    return waves, PRESET + ramp
 
 
 def _shifted(points, offset):
