@@ -72,19 +72,26 @@ def _delays(timing, where, load):
     return ", ".join(number(_value(timing, table, where, load)) for table in ("cell_rise", "cell_fall"))
 
 
+def _setuphold(pin, data, clock, closing, where):
+    """$setuphold of data against the clock edge that closes the latch, for each data edge."""
+    setup = _timing(pin, clock, f"setup_{closing}", where)
+    hold = _timing(pin, clock, f"hold_{closing}", where)
+    clock_edge = "posedge" if closing == "rising" else "negedge"
+    lines = []
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        limits = (number(_value(timing, table, where)) for timing in (setup, hold))
+        lines.append(f"    $setuphold({clock_edge} {clock}, {edge} {data}, {', '.join(limits)});")
+    return lines
+
+
 def _icg_specify(circuit, liberty):
     where = str(liberty)
     cell = _group(read_liberty(liberty), "cell", circuit.name, where)
     load = circuit.drive * RATED_LOAD
     arc = _timing(_group(cell, "pin", "GCLK", where), "CLK", "combinational", where)
     gate = _group(cell, "pin", "GATE", where)
-    setup = _timing(gate, "CLK", "setup_rising", where)
-    hold = _timing(gate, "CLK", "hold_rising", where)
     lines = [f"    (CLK => GCLK) = ({_delays(arc, where, load)});"]
-    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        limits = (number(_value(timing, table, where)) for timing in (setup, hold))
-        lines.append(f"    $setuphold(posedge CLK, {edge} GATE, {', '.join(limits)});")
-    return lines
+    return lines + _setuphold(gate, "GATE", "CLK", "rising", where)
 
 
 def _module(circuit, body, specify):
@@ -117,15 +124,11 @@ def _latch_specify(circuit, liberty):
     output = _group(cell, "pin", "Q", where)
     data = _group(cell, "pin", "D", where)
     gate = _group(cell, "pin", "GATE", where)
-    setup = _timing(data, "GATE", "setup_falling", where)
-    hold = _timing(data, "GATE", "hold_falling", where)
     lines = [
         f"    (D => Q) = ({_delays(_timing(output, 'D', 'combinational', where), where, load)});",
         f"    (posedge GATE => (Q +: D)) = ({_delays(_timing(output, 'GATE', 'rising_edge', where), where, load)});",
     ]
-    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        limits = (number(_value(timing, table, where)) for timing in (setup, hold))
-        lines.append(f"    $setuphold(negedge GATE, {edge} D, {', '.join(limits)});")
+    lines += _setuphold(data, "D", "GATE", "falling", where)
     width = _width(_timing(gate, "GATE", "min_pulse_width", where), where)
     lines.append(f"    $width(posedge GATE, {number(width)});")
     return lines
