@@ -166,6 +166,60 @@ def test_search_raises_on_a_quiet_trial_above_a_pulse():
         search.search(run, -300e-12, 300e-12, HINTS, {"punctual": 220e-12})
 
 
+def _glitchy_stand_in(edge=EDGE, zone=6e-12):
+    """The stand-in's pulses above edge, and below it, for zone, a glitch growing linearly to 0.165
+    of VDD, so that the quiet edge sits where the glitch reaches 10%."""
+    normal = _stand_in(edge)
+
+    def run(u):
+        if edge - zone < u <= edge:
+            glitch = 0.165 * (1 - (edge - u) / zone)
+            return search.Trial(u, glitch <= trials.QUIET, False, glitch=glitch)
+        if u <= edge - zone:
+            return search.Trial(u, True, False, glitch=0.01)
+        return normal(u)
+    return run
+
+
+GLITCHY_EDGE = EDGE - 6e-12 * (1 - trials.QUIET / 0.165)
+
+
+def test_glitch_led_search_closes_below_the_decision_point():
+    """The latch's first hints, which follow the glitch rather than the push-out law."""
+    hints = search.Hints(0.15 * DELAY, TAU, SCALE, glitchy=True)
+    found = search.search(_glitchy_stand_in(), -300e-12, 300e-12, hints)
+    assert GLITCHY_EDGE - search.TOLERANCE < found.quiet <= GLITCHY_EDGE + 1e-15
+    assert max(found.steps["quiet"], found.steps["punctual"]) <= search.STEPS
+
+
+# The clock gate's first hints follow the push-out law to the decision point and then bisect
+# the whole quiet bracket, so a glitch zone below that point runs the quiet edge out of steps.
+# Listed in signoff/pending as characterise:glitch-zone.
+@pytest.mark.xfail(strict=True, reason="listed miss characterise:glitch-zone")
+def test_law_led_search_closes_below_the_decision_point():
+    found = search.search(_glitchy_stand_in(), -300e-12, 300e-12, HINTS)
+    assert GLITCHY_EDGE - search.TOLERANCE < found.quiet <= GLITCHY_EDGE + 1e-15
+
+
+@pytest.mark.parametrize("widen, passes", [(0, False), (1, True)])
+def test_range_short_of_the_punctual_edge_is_widened_only_when_allowed(widen, passes):
+    low, high = 0.0, PUNCTUAL - 10e-12
+    if passes:
+        found = search.search(_stand_in(), low, high, HINTS, widen=widen)
+        assert PUNCTUAL <= found.punctual < PUNCTUAL + search.TOLERANCE
+    else:
+        with pytest.raises(search.SearchError, match="not punctual"):
+            search.search(_stand_in(), low, high, HINTS, widen=widen)
+
+
+def test_widened_low_end_stops_at_its_floor():
+    # a widening would reach below the edge, but a floor above the edge holds the low end there
+    with pytest.raises(search.SearchError, match="not quiet"):
+        search.search(_stand_in(), EDGE + 5e-12, 300e-12, HINTS, widen=2, floor=EDGE + 1e-12)
+    found = search.search(_stand_in(), EDGE + 5e-12, 300e-12, HINTS, widen=1, floor=-1e-9)
+    assert EDGE - search.TOLERANCE < found.quiet <= EDGE
+
+
 def test_brackets_pick_the_innermost_trials_in_any_order():
     listed = [search.Trial(u * 1e-12, quiet, punctual) for u, quiet, punctual in
               [(-10, True, False), (5, True, False), (20, False, False), (60, False, False), (90, False, True),

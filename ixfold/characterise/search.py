@@ -23,7 +23,7 @@ REACH = 0.8
 INFORMATIVE = 0.02
 # glitches below this share of VDD are the solver's noise and steer nothing
 GLITCH_FLOOR = 0.02
-# a lone glitch's next trial lies this share of the quiet bracket below it
+# after a lone glitch, the next trial lies the quiet bracket divided by this below it
 GLITCH_STEP = 16
 # least push-out, as a share of the greatest, of the trials that fix the decision law
 LAW_SPAN = 0.25
