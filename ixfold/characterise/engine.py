@@ -461,6 +461,16 @@ def state_leakage_job(setting):
 
 # setup and hold: both edges of each experiment over the constraint grid
 
+def record(run, waves, stop, names):
+    """One transient with waves on the inputs until stop, and the named nodes' waveforms."""
+    commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
+                "wrdata " + TRIAL_FILE + " " + " ".join(f"v({name})" for name in names)]
+    path = Path(run.folder) / TRIAL_FILE
+    path.unlink(missing_ok=True)
+    run.send("\n".join(commands))
+    return trials.Waveform.read(path, names)
+
+
 class ExperimentRuns:
     """Trials of one experiment at the slews last set, judged by the trial rules."""
 
@@ -502,13 +512,7 @@ class ExperimentRuns:
 
     def observe(self, u):
         recipe = self.setting.recipe
-        waves, stop = self.waves(u)
-        commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
-                    f"wrdata {TRIAL_FILE} v({recipe.clock.lower()}) v({recipe.output.lower()})"]
-        path = Path(self.run.folder) / TRIAL_FILE
-        path.unlink(missing_ok=True)
-        self.run.send("\n".join(commands))
-        wave = trials.Waveform.read(path, [recipe.clock.lower(), recipe.output.lower()])
+        wave = record(self.run, *self.waves(u), [recipe.clock.lower(), recipe.output.lower()])
         return trials.observe(wave, recipe.clock.lower(), recipe.output.lower(), self.setting.vdd)
 
     def reference(self):
@@ -543,7 +547,6 @@ class LatchRuns(ExperimentRuns):
 
     # A slow GATE weakens the write, and the feedback starts to fight it, well before 50%, so
     # the push-out edge can move by up to half a ramp; a range that misses it is widened.
-    spread = THRESHOLD_SPREAD
     widen = LATCH_WIDEN
     first_below = LATCH_FIRST_BELOW
 
@@ -577,13 +580,7 @@ class LatchRuns(ExperimentRuns):
     def observe(self, u):
         recipe = self.setting.recipe
         names = [recipe.clock.lower(), recipe.data.lower(), recipe.output.lower()]
-        waves, stop = self.waves(u)
-        commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
-                    "wrdata " + TRIAL_FILE + " " + " ".join(f"v({name})" for name in names)]
-        path = Path(self.run.folder) / TRIAL_FILE
-        path.unlink(missing_ok=True)
-        self.run.send("\n".join(commands))
-        wave = trials.Waveform.read(path, names)
+        wave = record(self.run, *self.waves(u), names)
         return trials.observe_latch(wave, *names, self.experiment.edge == "rise", self.setting.vdd)
 
     def reference(self):
@@ -723,12 +720,7 @@ class PulseRuns:
             recipe.data: [(0, 0), (data_edge, 0), (data_edge + data_ramp, vdd)],
         }
         names = [recipe.clock.lower(), recipe.output.lower()]
-        commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
-                    "wrdata " + TRIAL_FILE + " " + " ".join(f"v({name})" for name in names)]
-        path = Path(self.run.folder) / TRIAL_FILE
-        path.unlink(missing_ok=True)
-        self.run.send("\n".join(commands))
-        wave = trials.Waveform.read(path, names)
+        wave = record(self.run, waves, stop, names)
         middle = vdd * spice.DELAY_THRESHOLD
         output = wave.signals[names[1]]
         held = abs(float(output[-1]) - vdd) <= trials.QUIET * vdd
