@@ -1,25 +1,29 @@
-"""Clock mux: X = S ? A1 : A0, two clocked inverters into one node and an output inverter."""
+"""Clock mux: X = S ? A1 : A0, two clocked inverters into one node m, then two inverters and the output stage."""
 
 from . import NMOS, PMOS, Circuit, Device, pair
 
 DRIVES = (4, 8)
 
-# output stage per unit of drive, as the kit's sg13g2_lgcp_1
-UNIT_N = 0.74
-UNIT_P = 1.12
-
 # clocked inverters, one series stack per finger; each data input sits at the supply end. The two
 # heights together fill the logic half, which has no room for more, and their split sets the
-# balance of the A0 and A1 edges at both corners
-TRI_N = 0.38
-TRI_P = 0.7
+# balance of X's rising and falling edges at both corners
+TRI_N = 0.46
+TRI_P = 0.62
 TRI_STACKS = 2
 
 # select inverter between the two clocked inverters, one finger on each side of its output and
 # each as tall as theirs
 LOGIC_FINGERS = 2
-LOGIC_N = 0.76
-LOGIC_P = 1.4
+LOGIC_N = round(2 * TRI_N, 4)
+LOGIC_P = round(2 * TRI_P, 4)
+
+# The lower half holds the first inverter, the second inverter and the output stage in one pair of
+# bands, each finger as tall as the bands allow. Drive 8 gets six output fingers, not eight of the
+# kit's unit height, so that both inverters fit beside it in 11 sites; per drive: fingers of the
+# first inverter, the second inverter and the output stage
+BAND_N = 0.96
+BAND_P = 1.24
+FINGERS = {4: (1, 2, 4), 8: (1, 2, 6)}
 
 
 def circuit(drive, style, name=None):
@@ -48,6 +52,10 @@ def circuit(drive, style, name=None):
                 Device(f"MP{tag}E{stack}", PMOS, "m", on_p, f"p{tag}{stack}", TRI_P),
             )
 
-    # output stage
-    c.add(*pair("OUT", "X", "m", round(UNIT_N * drive, 4), round(UNIT_P * drive, 4), drive, "output"))
+    # inverter chain and output stage
+    first, second, output = FINGERS[drive]
+    for device, out, gate, fingers, role in (("BUF1", "mb", "m", first, "driver"),
+                                              ("BUF2", "mx", "mb", second, "driver"),
+                                              ("OUT", "X", "mx", output, "output")):
+        c.add(*pair(device, out, gate, round(BAND_N * fingers, 4), round(BAND_P * fingers, 4), fingers, role))
     return c

@@ -1,16 +1,16 @@
-"""Clock mux layout: output stage in the lower half, clocked inverters and select inverter in the upper half.
+"""Clock mux layout: inverter chain and output stage in the lower half, clocked inverters and select inverter in the upper half.
 
 The upper row is mirrored about the select inverter's output strip, A0's clocked inverter on the
 left and A1's on the right, so the two data paths are drawn alike. m leaves each clocked inverter
-on a pad beside the middle rail and reaches the output stage on one GatPoly run, which passes
-under the VDD straps and crosses the middle at the right edge.
+on a pad beside the middle rail and reaches the first inverter on one GatPoly run, which passes
+under the VDD straps and meets that inverter's gate where it comes up through the middle tie.
 """
 
 import math
 
 from ..circuits import NMOS, PMOS
 from ..rules import rule
-from .canvas import GRID, Canvas, Half, snap
+from .canvas import Canvas, Half, snap
 from .frame import contact_column, draw_frame
 from .row import Placer, strip_widths
 from .stage import draw_stage
@@ -31,10 +31,8 @@ def draw(circuit, template):
     width_n, width_p = _band_heights(circuit)
     rows = _Rows(template, width_n, width_p)
     place = _place(margin)
-    width = snap(math.ceil((place.x + margin) / site - 1e-6) * site)
-
-    stage, bar = _output(lower, template, circuit, margin)
-    crossing = _crossing(lower, template, stage, bar, width)
+    lower_right, crossing, stage = _lower(lower, template, circuit, margin)
+    width = snap(math.ceil((max(place.x, lower_right) + margin) / site - 1e-6) * site)
     _logic(upper, template, circuit, rows, place, width)
 
     draw_frame(canvas, template, width, crossings=[crossing])
@@ -124,37 +122,115 @@ def _place(left):
     return place
 
 
-def _output(half, template, circuit, left):
-    """Output stage from the left edge; returns it with its gate bar's height span."""
+def _lower(half, template, circuit, left):
+    """Output stage from the left edge, then the second and first inverters in the same bands.
+
+    In drain-inner the stage's last source strip is the second inverter's first. The second
+    inverter's fingers are joined by a bar under its mx strap, which carries mb in from a pad on
+    their right; the first inverter's gate runs up through the middle tie to the m run. Returns
+    the right edge of the Activ and the x span of that crossing.
+    """
+    gate = rule("Gat.a")
+    size = rule("Cnt.a")
+    poly = rule("Cnt.d")
+    metal = rule("M1.a") / 2
+    cap = rule("M1.c1")
+    away = rule("Gat.d")
+    inner, outer = strip_widths()
+    reach = rule("Cnt.f") + size / 2
+    row = template.site.row_height
+    tie = template.tie.activ_height / 2
+
+    # bands
     device_n, device_p = circuit.device("MNOUT"), circuit.device("MPOUT")
+    first, second = circuit.device("MNBUF1"), circuit.device("MNBUF2")
     n_top = snap(template.nwell.bottom - rule("NW.d"))
     p_top = snap(template.psd.pmos_top - rule("pSD.i"))
     n_band = (snap(n_top - device_n.finger_width), n_top)
     p_band = (snap(p_top - device_p.finger_width), p_top)
-    stage = draw_stage(half, template, device_n, device_p, circuit.style, left, n_band, p_band, "X", feed=False)
-    return stage, (snap(n_top + rule("Gat.d")), snap(p_band[0] - rule("Gat.d")))
+    for device in ("BUF1", "BUF2"):
+        if (circuit.device(f"MN{device}").finger_width, circuit.device(f"MP{device}").finger_width) != \
+                (device_n.finger_width, device_p.finger_width):
+            raise ValueError(f"{circuit.name}: {device} fingers differ in height from the output stage")
+    if n_band[0] < template.tie.psd_height / 2 + rule("pSD.j") - 1e-9:
+        raise ValueError(f"{circuit.name}: output NMOS of {device_n.finger_width} um runs into the tie implant")
+    if second.fingers % 2:
+        raise ValueError(f"{circuit.name}: the second inverter needs an even finger count")
 
+    # output stage
+    shared = circuit.style == "drain-inner"
+    stage = draw_stage(half, template, device_n, device_p, circuit.style, left, n_band, p_band, "X",
+                       last=inner if shared else None)
 
-def _crossing(half, template, stage, bar, width):
-    """m from the gate bar up beside the output PMOS and through the middle tie; returns its span there."""
-    away = rule("Gat.d")
-    row = template.site.row_height
-    tie = template.tie.activ_height / 2
-    edge = snap(width - rule("Gat.b") / 2)
+    # both inverters, from a source strip of their own where the stage ends on a drain
+    place = Placer(stage.right if shared else snap(stage.right + rule("Act.b")))
+    sources = [stage.contacts[-1]] if shared else []
+    if not shared:
+        place.strip("source", outer)
+        sources.append(snap(place["source"][1] - reach))
+    names = []
+    for index in range(second.fingers):
+        place.column(f"second{index}")
+        strip = "mx" if index % 2 == 0 else "source"
+        place.strip(f"{strip}{index}", inner)
+        names.append(f"{strip}{index}")
+    for index in range(first.fingers):
+        place.column(f"first{index}")
+        strip = "mb" if index % 2 == 0 else "source"
+        last = index == first.fingers - 1
+        place.strip(f"{strip}_first{index}", outer if last else inner)
+        names.append(f"{strip}_first{index}")
+    activ_left = stage.strips[-1][0] if shared else place["source"][0]
+    for y0, y1 in (n_band, p_band):
+        half.rect("Activ", activ_left, y0, place.x, y1)
 
-    # no wider than a pad, and the tie piece left at the right edge keeps Act.d
-    shortest = rule("Act.d") / template.tie.activ_height
-    x0 = snap(stage.right + away)
-    x1 = snap(math.floor((width - shortest - away) / GRID + 1e-9) * GRID)
-    x1 = min(x1, snap(x0 + rule("Cnt.a") + 2 * rule("Cnt.d")))
-    if x1 - x0 < rule("Gat.a") - 1e-9:
-        raise ValueError("no room for the m crossing between the output stage and the cell edge")
+    # contacts: sources to both rails, drains through the channel
+    wire = stage.wire
+    drains = {"mx": [], "mb": []}
+    for name in names:
+        x0, x1 = place[name]
+        x = snap(x0 + reach) if name == names[-1] else place.center(name)
+        if name.startswith("source"):
+            sources.append(x)
+            continue
+        bottom, _ = contact_column(half, x, *n_band)
+        _, top = contact_column(half, x, *p_band)
+        half.rect("Metal1", x - metal, bottom - cap, x + metal, top + cap)
+        drains[name[:2]].append(x)
+    for x in sources[1:] if shared else sources:
+        _, top = contact_column(half, x, *n_band)
+        half.rect("Metal1", x - metal, 0, x + metal, top + cap)
+        bottom, _ = contact_column(half, x, *p_band)
+        half.rect("Metal1", x - metal, bottom - cap, x + metal, row)
 
-    # bar run on past the stage, widened to the edge beside the PMOS band, narrow through the tie
-    half.rect("GatPoly", stage.gates[-1], bar[0], edge, bar[1])
-    half.rect("GatPoly", x0, bar[0], edge, row - tie - away)
-    half.rect("GatPoly", x0, row - tie - away, x1, row + tie + away)
-    return x0, x1
+    # gate columns
+    extension = rule("Gat.c")
+    for index in range(second.fingers):
+        x0, x1 = place[f"second{index}"]
+        half.rect("GatPoly", x0, n_band[0] - extension, x1, p_band[1] + extension)
+    for index in range(first.fingers):
+        x0, x1 = place[f"first{index}"]
+        half.rect("GatPoly", x0, n_band[0] - extension, x1, p_band[1] + extension)
+
+    # mx from its straps to the stage's bar pad
+    half.rect("Metal1", stage.pad - size / 2, wire[0], max(drains["mx"]) + metal, wire[1])
+
+    # second inverter's bar, with a pad hanging right of its last finger for mb
+    bar = (snap(n_top + away), snap(p_band[0] - away))
+    x0, x1 = place["second0"][0], place[f"second{second.fingers - 1}"][1]
+    half.rect("GatPoly", x0, bar[0], x1, bar[1])
+    mb_pad = snap(x1 - gate + size / 2 + poly)
+    half.rect("GatPoly", mb_pad - size / 2 - poly, wire[0] - poly, mb_pad + size / 2 + poly, wire[1] + poly)
+    half.rect("Cont", mb_pad - size / 2, wire[0], mb_pad + size / 2, wire[1])
+    half.rect("Metal1", mb_pad - size / 2, wire[0] - cap, mb_pad + size / 2, wire[1] + cap)
+    half.rect("Metal1", mb_pad - size / 2, wire[0], max(drains["mb"]) + metal, wire[1])
+
+    # first inverter's gates joined across the channel; the last one crosses the middle tie
+    if first.fingers > 1:
+        half.rect("GatPoly", place["first0"][0], bar[0], place[f"first{first.fingers - 1}"][1], bar[1])
+    x0, x1 = place[f"first{first.fingers - 1}"]
+    half.rect("GatPoly", x0, p_band[1], x1, snap(row + tie + away + gate))
+    return place.x, (x0, x1), stage
 
 
 def _logic(half, template, circuit, rows, place, width):
