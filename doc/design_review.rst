@@ -6,8 +6,12 @@ with a case that fails, and the plan was changed before any design work. Row
 C1 came from a second reading of the changed plan and the specification. Rows
 C2 to C6 came from the review of the change after the first clock gate, which
 put logic in both halves, set sizes by edge balance and bounded each cell's
-area by its kit composite. For each row we give the fix and the test or run of
-this project that covers it.
+area by its kit composite. Rows D1 to D4 came from the review of the change
+after the central cells, which gave the clock mux an inverter chain, compared
+each cell with the one composite that bounds its area, balanced the latch on
+its gate path, changed the fmax search and added gcd as a routed design; the
+rows stand here as the work that answers them lands. For each row we give the
+fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +219,10 @@ this project that covers it.
        sg13g2_mux2_1. We copy the lock as it is.
      - The goals and lock checks of ``signoff run signoff/central.toml``:
        ixf_dlh_4 passes at 10 sites (36.29 um² against 45.36) and
-       ixf_ckmux2_8 at 11 sites (39.92 um² against 41.74).
+       ixf_ckmux2_8, with its four stages, at 11 sites (39.92 um² against
+       41.74). reports/compare.md judges every figure of the mux against
+       sg13g2_mux2_1 + sg13g2_buf_8 and shows sg13g2_mux2_2 + sg13g2_buf_8
+       only as a further row for reference.
    * - C4
      - medium
      - With the taller output fingers, a tap-split p+ tie column's implant
@@ -229,10 +236,11 @@ this project that covers it.
      - low
      - An AOI22 clock mux puts one data PMOS at the supply and the other at the
        output, so its two data paths cannot match.
-     - Two tri-state inverters into one node, then the output inverter.
+     - Two tri-state inverters into one node, then the inverter chain.
      - ``edges_ixf_ckmux2_8`` prints each path's rise, fall and skew and
        ``skew_ps``, the larger path skew, which the locked row holds at 15 ps
-       (7.4 ps at typ and 7.2 ps at slow). ``tests/test_edges.py`` and
+       (5.7 ps at typ and 9.9 ps at slow in ``signoff run
+       signoff/central.toml`` on the tree of commit ba9dbc4). ``tests/test_edges.py`` and
        ``tests/test_mux_edges.py`` check that skew_ps follows the worse path
        whichever it is, that a missing measure of either path fails the run,
        and the four delays against a second simulation of the extracted
@@ -246,3 +254,14 @@ this project that covers it.
        delays.
      - reports/compare.md, made by ``ixfold compare``. Our CLK pin is 9.2 fF
        against 5.2 fF for sg13g2_lgcp_1, and signoff/pending lists that miss.
+   * - D4
+     - low
+     - A clock mux with three stages at drive 4 gives X = S ? not A1 : not A0,
+       because the tri-state stage inverts, and the logic check fails it.
+     - Two or four stages in all. Both drives have the two clocked inverters,
+       two inverters and the output stage, four stages.
+     - ``tests/test_schematic.py::test_ckmux2_inverts_an_odd_number_of_times_after_m``
+       walks the CDL of both drives from m to X and counts three inverters,
+       and a walk that meets a fork fails. The logic check of ``signoff run
+       signoff/central.toml`` passes on ixf_ckmux2_8. ixf_ckmux2_4 is in no
+       sign-off configuration yet, so no logic check has run on it.

@@ -57,16 +57,26 @@ The clocked inverter at the input drives the output gate with a fanout of about 
 
 ## The clock mux
 
-ixf_ckmux2_8 is 11 sites wide (39.92 um²) against 41.74 um² for sg13g2_mux2_1 followed by sg13g2_buf_8. The lower half holds the 8-finger output inverter alone. Its gate bar runs on past the stage and crosses the middle once, at the right edge, to a pad beside the middle rail. The upper half is mirrored about the select inverter's output: the A0 clocked inverter (enabled while S is low) on the left, the A1 one on the right, each in two series stacks whose internal nodes are uncontacted 0.18 um strips. Each data input sits at the supply end of its own stacks, so the two paths match.
+ixf_ckmux2_8 is 11 sites wide (39.92 um²) against 41.74 um² for sg13g2_mux2_1 followed by sg13g2_buf_8. Its path has four stages: two clocked inverters drive node m, then a first and a second inverter drive the output stage. The upper half holds the clocked inverters and the select inverter, mirrored about the select inverter's output: the A0 clocked inverter (enabled while S is low) on the left and the A1 one on the right, each in two series stacks whose internal nodes are uncontacted 0.18 um strips. Each data input sits at the supply end of its own stacks, so the two paths match. The lower half holds the output stage, the second inverter and the first inverter in one pair of bands, as tall as the band limits allow. The output stage's last source strip is the second inverter's first. m leaves the upper half on a GatPoly run beside the middle rail and reaches the first inverter's gate where that column comes up through a gap in the middle tie.
 
-The clocked inverters' fingers are 0.38 um (NMOS) and 0.70 um (PMOS), chosen for edge balance. `signoff sim signoff/central.toml edges_ixf_ckmux2_8` at commit a6152c7 gives, at 160 fF with a 100 ps input ramp:
+| device | fingers | NMOS (um) | PMOS (um) |
+|---|---|---|---|
+| clocked inverters, per stack | 1 | 0.46 | 0.62 |
+| select inverter | 2 | 0.92 | 1.24 |
+| first inverter | 1 | 0.96 | 1.24 |
+| second inverter | 2 | 1.92 | 2.48 |
+| output stage | 6 | 5.76 | 7.44 |
+
+Drive 8 has six output fingers of the tallest band rather than eight of the kit's unit height (5.92 and 8.96 um), because eight leave room for only one inverter finger beside them in 11 sites. The split of the clocked inverters' height between NMOS and PMOS sets the balance of X's rising and falling edges. `signoff run signoff/central.toml` on the tree of commit ba9dbc4 gives these figures for `edges_ixf_ckmux2_8`, at 160 fF with a 100 ps input ramp:
 
 | corner | A0 rise / fall (ps) | A1 rise / fall (ps) | skew_ps | limit (ps) |
 |---|---|---|---|---|
-| typ | 284.8 / 289.0 | 283.0 / 290.4 | 7.4 | 15 |
-| slow | 447.1 / 439.9 | 444.1 / 442.5 | 7.2 | 15 |
+| typ | 248.1 / 251.3 | 246.6 / 252.3 | 5.7 | 15 |
+| slow | 379.4 / 384.2 | 376.3 / 386.3 | 9.9 | 15 |
 
-The mux is slower than sg13g2_mux2_2 followed by sg13g2_buf_8 on every edge, by 7 to 17% in reports/compare.md, and that miss is listed. In 11 sites the clocked inverters' bands add up to 1.08 um, and the stage that drives m takes about half the delay.
+The same run gives an fmax of 2883 MHz at typ and 1930 MHz at slow. reports/compare.md sets the cell beside the composite with both driven through sg13g2_buf_2.
+
+The same generator draws ixf_ckmux2_4 with four output fingers and the same two inverters, in 11 sites against its bound of 9 (32.66 um²), because the upper half does not narrow with drive. It is not in a sign-off configuration yet.
 
 ## The routed block
 
@@ -100,7 +110,7 @@ Yosys infers our clock gate when the clockgate pass is given our Liberty (`clock
 
 ## Characterisation
 
-`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make views` for commit ab52fc6 gave these figures, delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
+`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make views` gave these figures, for the clock gate and the latch at commit ab52fc6 and for the clock mux at commit ba9dbc4 (`make lib`, whose icg and latch Liberty came out unchanged), delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
 
 | cell | corner | analyses | delays, rise / fall (ps) | constraints (ps) |
 |---|---|---|---|---|
@@ -108,18 +118,18 @@ Yosys infers our clock gate when the clockgate pass is given our Liberty (`clock
 | ixf_icg_8 | slow | 269 | CLK to GCLK 275.1 / 264.9 | GATE setup rising / falling 210.8 / 295.3 |
 | ixf_dlh_4 | typ | 290 | D to Q 233.8 / 243.3, GATE to Q 218.7 / 266.4 | D setup 315.1 / 175.4, hold -247.1 / -133.1, GATE pulse 311.5 |
 | ixf_dlh_4 | slow | 297 | D to Q 367.5 / 375.1, GATE to Q 342.0 / 410.0 | D setup 416.2 / 246.9, hold -323.7 / -186.7, GATE pulse 395.8 |
-| ixf_ckmux2_8 | typ | 163 | A0 to X 270.8 / 276.0, A1 to X 268.8 / 277.5 | none |
-| ixf_ckmux2_8 | slow | 163 | A0 to X 432.4 / 425.1, A1 to X 429.0 / 427.9 | none |
+| ixf_ckmux2_8 | typ | 163 | A0 to X 235.1 / 238.7, A1 to X 233.2 / 239.9 | none |
+| ixf_ckmux2_8 | slow | 163 | A0 to X 365.4 / 369.9, A1 to X 361.6 / 372.2 | none |
 
 The latch is the one near the limit of 300 analyses per cell and corner. Its searches take their nominal delays from its own D and GATE arcs, and its quiet edges are found from the size of Q's glitch, which keeps it at 297 at slow. Every library passes signoff's liberty and arcs checks, including the latch's pulse width and its setup and hold on both D edges.
 
-The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. The fmax bench gives these figures in `signoff run signoff/central.toml` on the tree of commit ab52fc6 (not bound, compared with the kit):
+The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. The fmax bench gives these figures in `signoff run signoff/central.toml`, on the tree of commit ab52fc6 for the clock gate and the latch and of commit ba9dbc4 for the clock mux (not bound, compared with the kit):
 
 | cell | typ (MHz) | slow (MHz) |
 |---|---|---|
 | ixf_icg_8 | 2403 | 1650 |
 | ixf_dlh_4 | 3000, see below | 1280 |
-| ixf_ckmux2_8 | 1825 | 1157 |
+| ixf_ckmux2_8 | 2883 | 1930 |
 
 The fmax search bisects on the assumption that a cell passing at one frequency passes at every lower one. ixf_dlh_4 at typ breaks that: it fails from 2.0 to 2.25 GHz, where Q's duty reaches 55.1%, and passes again up to 2.8 GHz, so about 1.8 GHz is the figure to use. signoff/pending lists this. reports/kit_lgcp_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
 
