@@ -123,3 +123,72 @@ def test_bench_command_under_signoff(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setenv("SIGNOFF_VDD", "high")
     assert main(["edges", "ixf_icg_8"]) == 1
+
+
+def _measure_latch(tmp_path, case):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.model_header(TYP))
+    return edges.measure("ixf_dlh_4", TYP.vdd, header, CASES / case, tmp_path / "run", "typ")
+
+
+@pytest.mark.parametrize("gate, data", [((240.0, 170.0), (100.0, 150.0)), ((170.0, 240.0), (150.0, 100.0))])
+def test_latch_skew_is_the_gate_path_whichever_edge_is_slower(gate, data):
+    values = edges.figures([("gate_", *gate), ("d_", *data)], bound={"gate_"})
+    assert values["skew_ps"] == 70.0
+    assert values["d_skew_ps"] == 50.0
+
+
+def test_latch_skew_needs_a_bound_path():
+    with pytest.raises(spice.SpiceError):
+        edges.figures([("d_", 100.0, 150.0)], bound={"gate_"})
+
+
+def test_latch_deck_toggles_data_before_each_opening_edge():
+    text = edges.deck("ixf_dlh_4", ["Q", "D", "GATE", "VDD", "VSS"], 1.2, "h.spice", "n.spice", "typ")
+    assert "Xdut_gate out_gate data_gate in_gate vdd 0 ixf_dlh_4" in text
+    assert "Xdut_d out_d in_d vdd vdd 0 ixf_dlh_4" in text
+    data = next(line for line in text.splitlines() if line.startswith("Vdata_gate"))
+    delay, period = float(data.split()[5]), float(data.split()[-1].rstrip(")"))
+    assert delay == pytest.approx(edges.edge_start(0) - edges.PERIOD / 4)
+    assert period == pytest.approx(2 * edges.PERIOD)
+
+
+def test_latch_deck_opens_a_low_gate_on_its_falling_edge():
+    text = edges.deck("ixf_dll_4", ["Q", "D", "GATE_N", "VDD", "VSS"], 1.2, "h.spice", "n.spice", "typ")
+    assert "Vin_gate in_gate 0 pulse({vdd} 0" in text
+    assert "Xdut_d out_d in_d 0 vdd 0 ixf_dll_4" in text
+    assert "meas tran rise_gate trig v(in_gate) val=0.6 td=" in text
+    assert text.count("fall=1 targ v(out_gate)") == 2
+
+
+@pytest.mark.parametrize("case, slower", [
+    ("edges_slow_rise_as_dlh4.spice", "gate_rise_ps"),
+    ("edges_slow_fall_as_dlh4.spice", "gate_fall_ps"),
+])
+def test_latch_gate_path_against_raw_waveform(tmp_path, case, slower):
+    values = _measure_latch(tmp_path, case)
+    faster = "gate_fall_ps" if slower == "gate_rise_ps" else "gate_rise_ps"
+    assert values[slower] > values[faster] + 20
+    assert values["skew_ps"] == pytest.approx(values[slower] - values[faster])
+
+    # Q rises at the third opening edge and falls at the fourth, read again from the waveform
+    ports = spice.subckt_ports(CASES / case, "ixf_dlh_4")
+    text = edges.deck("ixf_dlh_4", ports, TYP.vdd, tmp_path / "header.spice", CASES / case, "typ")
+    text = text.replace(".endc", "wrdata wave.txt v(in_gate) v(out_gate)\n.endc")
+    spice.run(text, tmp_path / "wave", name="wave")
+    data = np.loadtxt(tmp_path / "wave" / "wave.txt")
+    time, gate, output = data[:, 0], data[:, 1], data[:, 3]
+    level = TYP.vdd / 2
+    first = edges.edge_start(edges.SETTLE_CYCLES) - edges.PERIOD / 4
+    second = first + edges.PERIOD
+    rise = _crossing(time, output, level, first, True) - _crossing(time, gate, level, first, True)
+    fall = _crossing(time, output, level, second, False) - _crossing(time, gate, level, second, True)
+    assert values["gate_rise_ps"] == pytest.approx(rise * 1e12, abs=1.0)
+    assert values["gate_fall_ps"] == pytest.approx(fall * 1e12, abs=1.0)
+    assert set(values) == {"gate_rise_ps", "gate_fall_ps", "gate_skew_ps", "d_rise_ps", "d_fall_ps",
+                           "d_skew_ps", "skew_ps"}
+
+
+def test_latch_with_a_stuck_output_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        _measure_latch(tmp_path, "edges_stuck_as_dlh4.spice")
