@@ -59,6 +59,73 @@ steps per edge, not the 8 of the plan, because the falling-GATE edge of
 ixf_icg_8 at slow is too sharp to close in 8 (signoff/pending,
 ``characterise:search-steps``).
 
+A latch that closes while Q is still moving gives punctual trials whose
+push-out sits flat at a few ps over tens of ps of margin, or even falls
+towards the edge. The falling D experiment of sg13g2_dlhq_1, run over its
+whole constraint grid, does this at 0.019 ns of GATE slew, with 0.2 ns of D
+slew at typ and 1.26 ns at slow. That push-out is
+an offset of the nominal delay and says nothing of the edge's distance, and
+steps led by it moved a fraction of a picosecond at a time until they ran
+out. A punctual trial therefore steers a step only if its push-out falls, by
+at least 1% of their distance, from every punctual trial below it and to
+every one above it. Late trials steer as before. Where no trial steers, the
+search bisects the bracket as it does before trials tell the edges apart, so
+a flat push-out with a sharp edge closes from a range of up to 512 ps within
+the 10 bisections allowed.
+
+Each input pin's Liberty capacitance is the charge it draws over the swing
+on each edge, at the rated load, taken from the first run that measures the
+pin. A delay arc's run measures its related pin with the output switching,
+at the second slew (0.06 ns). An input energy run measures its own pin with
+the output held, at 0.2 ns. The latch's D energy run, with GATE low, comes
+after the D to Q arc and is not used for it. reports/kit_check.md takes the
+same runs for the kit's sg13g2_lgcp_1 and sg13g2_dlhq_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 25 25 25
+
+   * - cell
+     - pin
+     - run
+     - other inputs
+     - output
+   * - clock gate
+     - CLK
+     - CLK to GCLK arc
+     - GATE high
+     - switching
+   * - clock gate
+     - GATE
+     - GATE input energy
+     - CLK low
+     - held low
+   * - latch
+     - D
+     - D to Q arc
+     - GATE high
+     - switching
+   * - latch
+     - GATE
+     - GATE to Q arc
+     - D changed while GATE was low
+     - switching as GATE rises, held as it falls
+   * - clock mux
+     - A0
+     - A0 to X arc
+     - S low, A1 low
+     - switching
+   * - clock mux
+     - A1
+     - A1 to X arc
+     - S high, A0 low
+     - switching
+   * - clock mux
+     - S
+     - S to X arc for ``A0&!A1``
+     - A0 high, A1 low
+     - switching
+
 Each table runs in one ngspice process driven in pipe mode, and every
 transient analysis counts against a limit of 300 per cell and corner. The
 latch comes nearest to it (297 at slow). Its leakage states come from one

@@ -75,7 +75,7 @@ fix and the test or run of this project that covers it.
        within 10% of nominal. The search stops with an error unless its range
        brackets the edge.
      - ``tests/test_characterise.py``: a late full pulse, a runt pulse and an
-       unbracketed search must fail. reports/kit_lgcp_check.md runs our
+       unbracketed search must fail. reports/kit_check.md runs our
        characteriser on the extracted sg13g2_lgcp_1: its delays are within
        8% of the kit's table, its GATE setup is 88.0 ps against 74.5 ps and
        its hold -47.5 ps against -36.9 ps, both listed there as misses. The

@@ -237,6 +237,79 @@ def test_decision_law_fit_recovers_the_edge_from_three_trials_in_any_order():
         assert edge == pytest.approx(EDGE, abs=1e-15)
 
 
+# flat push-out, as sg13g2_dlhq_1 gives where GATE closes while Q still moves
+
+FLAT_DELAY = 250e-12
+FLAT_PUSH = 6e-12
+FLAT_LOW, FLAT_HIGH = -100e-12, 300e-12
+FLAT_EDGE = 101.234e-12
+
+
+def _flat_stand_in(edge=FLAT_EDGE):
+    """Punctual trials with a constant 6 ps push-out on a 250 ps delay above a sharp edge, quiet ones below it."""
+    def run(u):
+        if u <= edge:
+            return search.Trial(u, True, False, glitch=0.0)
+        return search.Trial(u, False, True, FLAT_PUSH, FLAT_PUSH / FLAT_DELAY, 0.0, 1.0)
+    return run
+
+
+# the engine's first hints for a latch, and hints like those a neighbouring grid point left on sg13g2_dlhq_1
+FLAT_HINTS = {
+    "first": search.Hints(0.15 * FLAT_DELAY, 0.25 * FLAT_DELAY, 0.25 * FLAT_DELAY, glitchy=True),
+    "neighbour": search.Hints(0.15 * FLAT_DELAY, 20e-12, 20e-12, gap=8e-12),
+}
+
+
+@pytest.mark.parametrize("hints", FLAT_HINTS)
+@pytest.mark.parametrize("edge", [FLAT_HIGH - 10e-12, FLAT_LOW + 10e-12], ids=["edge_high", "edge_low"])
+def test_search_closes_on_a_flat_push_out(edge, hints):
+    found = search.search(_flat_stand_in(edge), FLAT_LOW, FLAT_HIGH, FLAT_HINTS[hints])
+    assert edge - search.TOLERANCE < found.quiet <= edge < found.punctual < edge + search.TOLERANCE
+    assert max(found.steps["quiet"], found.steps["punctual"]) <= search.STEPS
+    assert found.steps["locate"] <= search.LOCATE_STEPS
+
+
+@pytest.mark.parametrize("low, high, steps, message", [
+    (FLAT_EDGE + 1e-12, FLAT_HIGH, search.STEPS, "not quiet"),
+    (FLAT_LOW, FLAT_EDGE - 1e-12, search.STEPS, "not punctual"),
+    (-1e-9, 1e-9, search.STEPS, f"after {search.LOCATE_STEPS} bisections"),
+    (FLAT_LOW, FLAT_HIGH, 0, "after 0 steps"),
+])
+def test_flat_search_that_cannot_close_raises(low, high, steps, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.search(_flat_stand_in(), low, high, FLAT_HINTS["first"], steps=steps)
+
+
+def _pulsed(at_ps, push_ps, punctual=True):
+    push = push_ps * 1e-12
+    return search.Trial(at_ps * 1e-12, False, punctual, push, push / FLAT_DELAY, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("fall_ps, steers", [
+    (10 * search.FLAT + 1e-3, True),
+    (10 * search.FLAT - 1e-3, False),
+    (0.0, False),
+    (-1.0, False),
+])
+def test_punctual_trials_steer_only_where_push_out_falls_away_from_the_edge(fall_ps, steers, order):
+    # two punctual trials 10 ps apart, the lower one pushed out fall_ps more
+    listed = [_pulsed(100, 6 + fall_ps), _pulsed(110, 6)][::order]
+    assert len(search.steering(listed)) == (2 if steers else 0)
+
+
+def test_late_trials_steer_and_quiet_ones_or_those_without_push_out_do_not():
+    listed = [search.Trial(90e-12, True, False, glitch=0.01), search.Trial(95e-12, False, False, glitch=0.3),
+              _pulsed(100, 40, punctual=False), _pulsed(105, 10), _pulsed(115, 5), _pulsed(125, 8)]
+    assert [round(trial.at * 1e12) for trial in search.steering(listed)] == [100, 105]
+
+
+def test_nearly_flat_law_fit_gives_no_law():
+    listed = [_pulsed(110, 6.0001), _pulsed(1100, 6.0)]
+    assert search.fitted_law(listed, 100e-12, 1e-12) == (None, None)
+
+
 # sessions and the analysis budget
 
 def test_session_stops_one_analysis_past_its_budget(tmp_path):
@@ -334,6 +407,17 @@ def test_when_strings_name_the_input_levels():
     assert engine.when([("CLK", 1), ("GATE", 0)]) == "CLK&!GATE"
 
 
+@pytest.mark.parametrize("family, expected", [
+    ("icg", {"CLK": "arc_clk", "GATE": "energy_gate"}),
+    ("dlh", {"D": "arc_d", "GATE": "arc_gate"}),
+    ("ckmux2", {"A0": "arc_a0", "A1": "arc_a1", "S": "arc_s_a0"}),
+])
+def test_each_pin_takes_its_capacitance_from_the_first_run_that_measures_it(tmp_path, family, expected):
+    # the latch's D energy run measures D too, with Q held, but comes after the D to Q arc
+    setting = engine.Setting("nokit_cell", family, 1, TYP, "", "", str(tmp_path))
+    assert {pin: name for pin, (name, _, _) in engine.capacitance_jobs(setting).items()} == expected
+
+
 @pytest.mark.parametrize("kwargs, message", [
     ({"family": "nokit"}, "no characterisation recipe"),
     ({"netlist": CASES / "nokit.spice"}, "is missing"),
@@ -388,6 +472,73 @@ def test_kit_miss_is_a_difference_over_ten_percent_either_way(ours, listed):
     kit = {key: 0.1 for key, _ in kitcheck.ROWS}
     mine = dict(kit, setup_rise=ours)
     assert ("setup_rise" in kitcheck.misses(mine, kit)) is listed
+
+
+def test_misses_need_the_same_figures_on_both_sides():
+    with pytest.raises(CharacteriseError, match="hold_rise"):
+        kitcheck.misses({"setup_rise": 0.1}, {"setup_rise": 0.1, "hold_rise": -0.1})
+
+
+LATCH_LIBRARY = (CASES / "characterise_nokit_latch.lib").read_text()
+
+
+def test_kit_reader_takes_a_pulse_curve_pin_capacitances_and_a_named_combinational_arc():
+    delay = kitcheck.read_table(LATCH_LIBRARY, "nokit_dlhq_1", "Q", "D", None, "cell_rise")
+    assert kitcheck.interpolate(*delay, 0.2, 0.02) == pytest.approx(0.35)
+    pulse = kitcheck.read_curve(LATCH_LIBRARY, "nokit_dlhq_1", "GATE", "GATE", "min_pulse_width", "rise_constraint")
+    assert pulse == ([0.01, 0.5], [0.08, 0.85])
+    assert kitcheck.interpolate_curve(*pulse, 0.01) == pytest.approx(0.08)
+    assert kitcheck.read_capacitance(LATCH_LIBRARY, "nokit_dlhq_1", "D") == (0.0023, 0.0021)
+    assert kitcheck.read_capacitance(LATCH_LIBRARY, "nokit_dlhq_1", "GATE") == (0.0026, 0.0017)
+
+
+@pytest.mark.parametrize("read, message", [
+    (lambda: kitcheck.read_capacitance(LATCH_LIBRARY, "nokit_garbled_1", "D"), "no fall_capacitance"),
+    (lambda: kitcheck.read_capacitance(LATCH_LIBRARY, "nokit_garbled_1", "GATE"), "not a number"),
+    (lambda: kitcheck.read_curve(LATCH_LIBRARY, "nokit_garbled_1", "D", "GATE", "min_pulse_width",
+                                 "rise_constraint"), "not one row"),
+    (lambda: kitcheck.read_curve(LATCH_LIBRARY, "nokit_garbled_1", "GATE", "GATE", "min_pulse_width",
+                                 "rise_constraint"), "no min_pulse_width timing"),
+    (lambda: kitcheck.interpolate_curve([0.01, 0.5], [0.08, 0.85], 0.6), "outside"),
+])
+def test_kit_reader_raises_on_missing_or_garbled_latch_figures(read, message):
+    with pytest.raises(CharacteriseError, match=message):
+        read()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, None),
+    ("nom_voltage : 1.2;", "nom_voltage : 1.08;", "nom_voltage 1.08, not 1.2"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit 1ps"),
+    ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", "pF"),
+    ("  nom_temperature : 25;\n", "", "no nom_temperature"),
+])
+def test_kit_header_must_give_our_units_thresholds_and_corner(old, new, message):
+    text = LATCH_LIBRARY if old is None else LATCH_LIBRARY.replace(old, new)
+    assert text != LATCH_LIBRARY or old is None
+    if message is None:
+        kitcheck.check_header(text, TYP)
+    else:
+        with pytest.raises(CharacteriseError, match=message):
+            kitcheck.check_header(text, TYP)
+
+
+def test_kit_report_names_its_command_commit_counts_and_misses():
+    check = kitcheck.Check("nokit_dlhq_1", "dlh", 1, "typ", ("d_rise",))
+    kit = ({"data_rise": 0.3, "setup_rise": 0.1, "hold_rise": -0.1}, {"D_rise": 0.002, "D_fall": 0.002})
+    ours = ({"data_rise": 0.3, "setup_rise": 0.12, "hold_rise": -0.1}, {"D_rise": 0.002, "D_fall": 0.0025}, 92, 1.5)
+    text = kitcheck.report("python3 -m ixfold.characterise.kitcheck", "abc1234", [check], [kit], [ours], 2.0)
+    assert "Made by `python3 -m ixfold.characterise.kitcheck` at commit abc1234." in text
+    assert "| nokit_dlhq_1 | typ | d_rise | 92 of 300 | 1.5 |" in text
+    assert "neither were nokit_dlhq_1's d_fall experiment and nokit_dlhq_1 at slow." in text
+    misses = text.split("## Misses")[1]
+    assert "D rising setup: 120.0 ps against the kit's 100.0 ps" in misses
+    assert "D fall capacitance: 2.50 fF against the kit's 2.00 fF" in misses
+    assert "D rising hold" not in misses and "D rise capacitance" not in misses
+
+    text = kitcheck.report("python3 -m ixfold.characterise.kitcheck", "abc1234", [check], [kit], [(*kit, 92, 1.5)], 2.0)
+    assert text.split("## Misses")[1].strip() == "None."
 
 
 # latch trials

@@ -801,16 +801,26 @@ def delay_point(setting, slew, load, table):
                                                        "fall_transition")}, run.transients
 
 
-def constraint_point(setting, experiment, data_slew, clock_slew, table):
-    """Both edges of an experiment at one pair of slews, searched as a grid point with no neighbour."""
+def constraint_point(setting, experiment, data_slew, clock_slew, table, nominals=None):
+    """Both edges of an experiment at one pair of slews, searched as a grid point with no neighbour.
+
+    nominals, where given, are latch_nominals from the arcs' tables, as experiment_job takes them.
+    """
     with session(setting, table, recipes.rated_load(setting.drive)) as run:
-        runs = RUNS[setting.recipe.kind](setting, experiment, run)
+        runs = RUNS[setting.recipe.kind](setting, experiment, run, nominals)
         runs.slews(CONSTRAINT_SLEWS[0], clock_slew)
         nominal = runs.reference()
         runs.slews(data_slew, clock_slew)
         if runs.reference_each_point:
             nominal = runs.reference()
         return _first_search(runs, experiment, nominal), nominal, run.transients
+
+
+def pulse_point(setting, slew, nominal=None):
+    """Least GATE pulse in seconds at one slew, searched as pulse_width_job does, and the analyses it took."""
+    pin = setting.recipe.pulse_width
+    with session(setting, f"pulse_{pin.lower()}", recipes.rated_load(setting.drive)) as run:
+        return float(PulseRuns(setting, run, slew, nominal).search()), run.transients
 
 
 # the whole cell
@@ -828,6 +838,22 @@ def _jobs(setting):
     if recipe.pulse_width:
         listed.append(("pulse", pulse_width_job, (setting,)))
     return listed
+
+
+def capacitance_jobs(setting):
+    """For each input pin, the job whose run gives its Liberty capacitance, as (name, job, args).
+
+    It is the first job in order that measures the pin. A delay arc's run measures its related
+    pin while the output switches, and an input energy run measures its own pin while the
+    output is held.
+    """
+    found = {}
+    for name, job, args in _jobs(setting):
+        if job is arc_job:
+            found.setdefault(args[1].related_pin, (name, job, args))
+        elif job is input_energy_job:
+            found.setdefault(args[1].pin, (name, job, args))
+    return found
 
 
 def _done(name, result):
@@ -866,15 +892,12 @@ def _assemble(setting, area, results, analyses):
     listed = [name for name, _, _ in _jobs(setting)]
 
     # a pin measured by several runs takes the first in job order, whichever finished first
-    charges = {}
-    for name in listed:
-        for pin, value in results[name].get("capacitance", {}).items():
-            charges.setdefault(pin, value)
+    measured = capacitance_jobs(setting)
     pins = []
     for pin in recipe.inputs:
-        if pin not in charges:
+        if pin not in measured:
             raise CharacteriseError(f"no run measured the capacitance of {pin}")
-        rise, fall = charges[pin]
+        rise, fall = results[measured[pin][0]]["capacitance"][pin]
         pins.append(model.Pin(pin, "input", rise_capacitance=float(rise) * 1e12, fall_capacitance=float(fall) * 1e12))
     max_load = setting.drive * recipes.MAX_LOAD_PER_DRIVE
     pins.append(model.Pin(recipe.output, "output", max_capacitance=max_load * 1e12))

@@ -21,6 +21,8 @@ LOCATE_STEPS = 10
 REACH = 0.8
 # push-out below this share of the delay is lost in the solver's noise and steers nothing
 INFORMATIVE = 0.02
+# least fall of push-out per unit of u, between punctual trials, for them to steer
+FLAT = 0.01
 # glitches below this share of VDD are the solver's noise and steer nothing
 GLITCH_FLOOR = 0.02
 # after a lone glitch, the next trial lies the quiet bracket divided by this below it
@@ -90,6 +92,32 @@ def _brackets(trials):
     if max(late_at) > min(punctual_at):
         raise SearchError(f"a late trial at {max(late_at):.4g} s lies above a punctual one at {min(punctual_at):.4g} s")
     return max(quiet_at), min(loud_at), max(late_at), min(punctual_at)
+
+
+def steering(trials):
+    """Pulsing trials whose push-out may steer a step, in order of u.
+
+    A punctual trial steers only if its push-out falls by FLAT times the distance or more from
+    every punctual trial below it, and to every one above it. A latch that closes while Q is
+    still moving keeps a push-out of a few ps that is flat, or even falls, towards the edge.
+    That push-out is an offset of the nominal delay and tells nothing of the edge's distance.
+    """
+    pulsing = sorted((trial for trial in trials if not trial.quiet and trial.share is not None),
+                     key=lambda trial: trial.at)
+    punctual = [trial for trial in pulsing if trial.punctual]
+
+    def falls(lower, upper):
+        return lower.push - upper.push >= FLAT * (upper.at - lower.at)
+
+    found = []
+    for trial in pulsing:
+        if trial.punctual:
+            below = [other for other in punctual if other.at < trial.at]
+            above = [other for other in punctual if other.at > trial.at]
+            if not (all(falls(other, trial) for other in below) and all(falls(trial, other) for other in above)):
+                continue
+        found.append(trial)
+    return found
 
 
 def _inside(u, low, high, tolerance):
@@ -166,7 +194,12 @@ def fitted_law(trials, edge, clear):
     slope, intercept = np.polyfit(logs, pushes, 1)
     if slope >= 0:
         return None, None
-    return -slope * 1e-12, math.exp(-intercept / slope) * 1e-12
+    # a nearly flat fit puts A past the largest float, and gives no law
+    try:
+        scale = math.exp(-intercept / slope)
+    except OverflowError:
+        return None, None
+    return -slope * 1e-12, scale * 1e-12
 
 
 class _Searcher:
@@ -192,7 +225,7 @@ class _Searcher:
     def informative(self):
         """Trials that can steer, nearest the punctual limit first."""
         target = math.log(LATE - 1)
-        found = [trial for trial in self.trials.values() if trial.share is not None and trial.share >= INFORMATIVE]
+        found = [trial for trial in steering(self.trials.values()) if trial.share >= INFORMATIVE]
         return sorted(found, key=lambda trial: abs(math.log(trial.share) - target))
 
     def limit_push(self):
@@ -227,7 +260,8 @@ class _Searcher:
         """
         self.stepped_from = None
         name, limit = self.binding(late)
-        found = [trial for trial in self.trials.values()
+        candidates = steering(self.trials.values()) if name == "share" else self.trials.values()
+        found = [trial for trial in candidates
                  if getattr(trial, name) is not None and getattr(trial, name) / limit >= INFORMATIVE / (LATE - 1)]
         points = sorted(found, key=lambda trial: abs(math.log(getattr(trial, name) / limit)))
         if not points:
@@ -358,7 +392,7 @@ class _Searcher:
             drop = math.log(near[0].share) - math.log(near[1].share)
             if drop and (near[1].at - near[0].at) / drop > 0:
                 decay = (near[1].at - near[0].at) / drop
-        tau, scale = fitted_law(self.trials.values(), (quiet + loud) / 2, 2 * (loud - quiet))
+        tau, scale = fitted_law(steering(self.trials.values()), (quiet + loud) / 2, 2 * (loud - quiet))
         return Hints(decay, tau or self.hints.tau, scale or self.hints.scale, punctual - quiet,
                      self.trials[loud].push is None)
 

@@ -131,7 +131,7 @@ The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. Th
 | ixf_dlh_4 | 3000, see below | 1280 |
 | ixf_ckmux2_8 | 2883 | 1930 |
 
-The fmax search bisects on the assumption that a cell passing at one frequency passes at every lower one. ixf_dlh_4 at typ breaks that: it fails from 2.0 to 2.25 GHz, where Q's duty reaches 55.1%, and passes again up to 2.8 GHz, so about 1.8 GHz is the figure to use. signoff/pending lists this. reports/kit_lgcp_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
+The fmax search bisects on the assumption that a cell passing at one frequency passes at every lower one. ixf_dlh_4 at typ breaks that: it fails from 2.0 to 2.25 GHz, where Q's duty reaches 55.1%, and passes again up to 2.8 GHz, so about 1.8 GHz is the figure to use. signoff/pending lists this. reports/kit_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
 
 ## Status
 
@@ -170,7 +170,7 @@ From the command line:
 | `ixfold cell dlh --drive 4` | the D latch, the same way |
 | `ixfold cell ckmux2 --drive 8 --style drain-inner` | the clock mux, the same way |
 | `ixfold cell tap` | the double-height tie cell |
-| `ixfold compare` | the three central logic cells beside their kit composites after extraction, written to reports/compare.md |
+| `ixfold compare` | the three central logic cells beside their kit composites after extraction (area, pin capacitance, delay, energy, fmax and leakage), written to reports/compare.md |
 | `make block` | block/central through Yosys's clockgate pass and ORFS, into build/block/central |
 | `make views` | characterises the cells, then rebuilds them and copies their Liberty, CDL, LEF and Verilog into views/ |
 | `make template` | reads the kit again and regenerates the template table |
