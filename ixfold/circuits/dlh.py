@@ -4,8 +4,9 @@ from . import NMOS, PMOS, Circuit, Device, pair
 
 DRIVES = (4,)
 
-# output stage per unit of drive, as the kit's sg13g2_lgcp_1
-UNIT_N = 0.74
+# output stage per unit of drive: the kit's PMOS unit, and an NMOS as tall as the band allows so
+# that Q falls from an opening GATE edge as fast as it rises
+UNIT_N = 0.96
 UNIT_P = 1.12
 
 # gate inverter, feedback inverter and feedback clocked inverter; the PMOS band is 0.6 um so
@@ -14,8 +15,9 @@ LOGIC_N = 0.45
 LOGIC_P = 0.6
 
 # input clocked inverter, which drives the output stage: one stack with the output's PMOS
-# height and an NMOS that gives equal D to Q edges and leaves room for the D feed under it
-INPUT_N = 0.6
+# height. Q falls at an opening edge only once gn has fallen, so the NMOS is narrowed until the
+# GATE to Q edges match at both corners; D to Q then rises about 35 ps later than it falls
+INPUT_N = 0.52
 INPUT_P = 1.12
 INPUT_STACKS = 1
 

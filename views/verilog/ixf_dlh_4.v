@@ -12,10 +12,10 @@ module ixf_dlh_4 (Q, D, GATE);
       Q <= D;
 
   specify
-    (D => Q) = (0.233825, 0.243331);
-    (posedge GATE => (Q +: D)) = (0.218686, 0.266384);
-    $setuphold(negedge GATE, posedge D, 0.315112, -0.247139);
-    $setuphold(negedge GATE, negedge D, 0.175381, -0.133149);
-    $width(posedge GATE, 0.311458);
+    (D => Q) = (0.269071, 0.235099);
+    (posedge GATE => (Q +: D)) = (0.251781, 0.258872);
+    $setuphold(negedge GATE, posedge D, 0.346342, -0.274199);
+    $setuphold(negedge GATE, negedge D, 0.178663, -0.133668);
+    $width(posedge GATE, 0.342147);
   endspecify
 endmodule
