@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 from click.testing import CliRunner
 
 from ixfold import compare, spice
+from ixfold.benches import edges, fmax
 from ixfold.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -16,6 +18,12 @@ STAND_INS = {
     "ixf_icg_8": "compare_switch_as_icg8.spice",
     "ixf_dlh_4": "fmax_switch_as_dlh4.spice",
     "ixf_ckmux2_8": "compare_switch_as_ckmux8.spice",
+}
+# stand-ins whose fmax is bounded and whose leakage is well above ngspice's noise
+BOUNDED = {
+    "ixf_icg_8": "compare_rc_as_icg8.spice",
+    "ixf_dlh_4": "compare_leaky_as_dlh4.spice",
+    "ixf_ckmux2_8": "compare_rc_a0_slow_as_ckmux8.spice",
 }
 FIGURES = [(cell, figure) for cell, study in compare.STUDIES.items() for figure in compare.figures(study)]
 
@@ -39,11 +47,17 @@ def _values(cell, **changes):
 
 
 def _scaled(values, factor):
-    return {corner: {key: value * factor for key, value in figures.items()} for corner, figures in values.items()}
+    """Every figure scaled by factor, and fmax by its inverse, so that a factor below 1 is better throughout."""
+    return {corner: {key: value / factor if key == "fmax_mhz" else value * factor for key, value in figures.items()}
+            for corner, figures in values.items()}
 
 
 def _listed(cell, ours, kit):
     return [(figure.key, corner) for figure, corner, _, _ in compare.misses(compare.STUDIES[cell], ours, kit, CORNERS)]
+
+
+def _worse(figure):
+    return 0.99 if figure.higher else 1.01
 
 
 # misses
@@ -52,18 +66,36 @@ def _listed(cell, ours, kit):
 def test_worse_figure_is_a_miss_and_better_is_not(cell, figure):
     kit = _values(cell)
     key = figure.key
-    assert compare.is_miss(figure, kit["typ"][key] * 1.01, kit["typ"][key])
-    assert not compare.is_miss(figure, kit["typ"][key] * 0.99, kit["typ"][key])
+    worse_by, better_by = _worse(figure), 2 - _worse(figure)
+    assert compare.is_miss(figure, kit["typ"][key] * worse_by, kit["typ"][key])
+    assert not compare.is_miss(figure, kit["typ"][key] * better_by, kit["typ"][key])
 
     worse = _scaled(kit, 0.9)
     better = _scaled(kit, 0.9)
     for corner in CORNERS:
-        worse[corner][key] = kit[corner][key] * 1.01
-        better[corner][key] = kit[corner][key] * 0.99
+        worse[corner][key] = kit[corner][key] * worse_by
+        better[corner][key] = kit[corner][key] * better_by
     listed = compare.misses(compare.STUDIES[cell], worse, kit, CORNERS)
-    assert [(found.key, ours) for found, _, ours, _ in listed] == [(key, kit["typ"][key] * 1.01)] * (
+    assert [(found.key, ours) for found, _, ours, _ in listed] == [(key, kit["typ"][key] * worse_by)] * (
         2 if figure.per_corner else 1)
     assert compare.misses(compare.STUDIES[cell], better, kit, CORNERS) == []
+
+
+@pytest.mark.parametrize("cell", sorted(compare.STUDIES))
+@pytest.mark.parametrize("key, factor, missed", [
+    ("fmax_mhz", 0.999, True),
+    ("fmax_mhz", 1.001, False),
+    ("leakage_pw", 1.001, True),
+    ("leakage_pw", 0.999, False),
+])
+def test_fmax_and_leakage_just_past_their_limits(cell, key, factor, missed):
+    kit = _values(cell)
+    ours = {corner: dict(values) for corner, values in kit.items()}
+    delays = [figure.key for figure in compare.figures(compare.STUDIES[cell]) if figure.below]
+    for corner in CORNERS:
+        ours[corner].update({name: kit[corner][name] - 1 for name in delays})
+    ours["slow"][key] = kit["slow"][key] * factor
+    assert _listed(cell, ours, kit) == ([(key, "slow")] if missed else [])
 
 
 @pytest.mark.parametrize("cell", sorted(compare.STUDIES))
@@ -98,6 +130,19 @@ def test_miss_at_one_corner_only():
     assert _listed("ixf_icg_8", ours, kit) == [("clk_energy_fj", "slow")]
 
 
+def test_every_figure_is_judged_against_the_area_composite():
+    studies = compare.STUDIES
+    assert {cell: study.kit for cell, study in studies.items()} == {
+        "ixf_icg_8": ("sg13g2_lgcp_1", "sg13g2_buf_8"),
+        "ixf_dlh_4": ("sg13g2_dlhq_1", "sg13g2_buf_4"),
+        "ixf_ckmux2_8": ("sg13g2_mux2_1", "sg13g2_buf_8"),
+    }
+    assert {cell: study.references for cell, study in studies.items()} == {
+        "ixf_icg_8": (), "ixf_dlh_4": (), "ixf_ckmux2_8": (("sg13g2_mux2_2", "sg13g2_buf_8"),)}
+    assert {cell: [run.key for run in study.runs if run.leakage] for cell, study in studies.items()} == {
+        "ixf_icg_8": ["clk"], "ixf_dlh_4": ["d"], "ixf_ckmux2_8": ["a0"]}
+
+
 def test_missing_figure_raises():
     kit = _values("ixf_ckmux2_8")
     ours = _scaled(kit, 0.9)
@@ -109,14 +154,15 @@ def test_missing_figure_raises():
 def test_columns_put_each_pin_before_the_delays():
     headings = {cell: [figure.heading for figure in compare.figures(study)]
                 for cell, study in compare.STUDIES.items()}
+    last = ["fmax (MHz)", "leakage (pW)"]
     assert headings["ixf_icg_8"] == ["area (um²)", "CLK pin (fF)", "rise (ps)", "fall (ps)", "skew (ps)",
-                                     "energy (fJ)"]
+                                     "energy (fJ)", *last]
     assert headings["ixf_dlh_4"][:3] == ["area (um²)", "D pin (fF)", "GATE pin (fF)"]
     assert headings["ixf_dlh_4"][3:] == [f"{path} to Q {edge} (ps)" for path in ("D", "GATE")
-                                         for edge in ("rise", "fall", "skew")]
+                                         for edge in ("rise", "fall", "skew")] + last
     assert headings["ixf_ckmux2_8"][:4] == ["area (um²)", "A0 pin (fF)", "A1 pin (fF)", "S pin (fF)"]
     assert headings["ixf_ckmux2_8"][4:] == [f"{path} to X {edge} (ps)" for path in ("A0", "A1")
-                                            for edge in ("rise", "fall", "skew")]
+                                            for edge in ("rise", "fall", "skew")] + last
 
 
 # report
@@ -127,22 +173,43 @@ def test_report_has_one_table_per_cell_and_lists_every_miss():
     icg["typ"]["clk_rise_ps"] = icg["slow"]["clk_rise_ps"] = 310.0
     icg_kit["typ"]["clk_rise_ps"] = icg_kit["slow"]["clk_rise_ps"] = 300.0
     icg["typ"]["area_um2"] = icg["slow"]["area_um2"] = 11.0
+    for corner in CORNERS:
+        icg[corner]["fmax_mhz"] = icg_kit[corner]["fmax_mhz"] = 2000.0
+    icg["typ"]["fmax_mhz"] = 1990.0
     mux = _scaled(mux_kit, 0.9)
     text = compare.report("ixfold compare", "abc1234 (dirty)", CORNERS, {
-        "ixf_icg_8": (icg, icg_kit, 160e-15),
-        "ixf_ckmux2_8": (mux, mux_kit, 160e-15),
+        "ixf_icg_8": (icg, icg_kit, (), 160e-15),
+        "ixf_ckmux2_8": (mux, mux_kit, (_scaled(mux_kit, 0.5),), 160e-15),
     })
     assert text.startswith("# Ixfold cells against the kit\n\nMade by `ixfold compare` at commit abc1234 (dirty).")
     assert text.count("| device | corner |") == 2
     icg_part, mux_part = text.split("## ixf_icg_8 against sg13g2_lgcp_1 + sg13g2_buf_8")[1].split(
-        "## ixf_ckmux2_8 against sg13g2_mux2_2 + sg13g2_buf_8")
+        "## ixf_ckmux2_8 against sg13g2_mux2_1 + sg13g2_buf_8")
     assert "| ixf_icg_8 | slow | 11.00 | 9.90 | 310.0 |" in icg_part
     assert "| sg13g2_lgcp_1 + sg13g2_buf_8 | typ | 10.00 | 11.00 | 300.0 |" in icg_part
     assert "- rise (ps): 310.0 against 300.0 at typ, 310.0 against 300.0 at slow\n" in icg_part
     assert "- area (um²): 11.00 against 10.00\n" in icg_part
-    assert icg_part.count("\n- ") == 2
-    assert "Misses: none. ixf_ckmux2_8 is no worse than sg13g2_mux2_2 + sg13g2_buf_8" in mux_part
-    assert "sg13g2_mux2_1 + sg13g2_buf_8" in mux_part
+    assert "- fmax (MHz): 1990 against 2000 at typ\n" in icg_part
+    assert icg_part.count("\n- ") == 3
+    assert "| sg13g2_mux2_2 + sg13g2_buf_8 (reference only) | slow | 5.00 |" in mux_part
+    assert "Misses: none. ixf_ckmux2_8 is no worse than sg13g2_mux2_1 + sg13g2_buf_8" in mux_part
+
+
+def test_report_says_how_each_column_was_measured():
+    paragraph = compare.report("ixfold compare", "abc1234", CORNERS, {}).split("\n\n", 2)[2]
+    for words in ("through the kit's sg13g2_buf_2", "fmax bench (ixfold/benches/fmax.py)",
+                  "come from ideal sources, not through sg13g2_buf_2", "between 10 MHz and 10 GHz",
+                  "half a period above 3 GHz", "duty cycle from 45% to 55%",
+                  "static power in pW drawn from the device's own VDD", "held high for 50 us",
+                  "never by a DC operating point", "last 10 us of its hold", "fmax when it is below",
+                  "Output-node capacitance is not measured here"):
+        assert words in paragraph
+
+
+def test_reference_rows_must_match_the_study():
+    kit = _values("ixf_ckmux2_8")
+    with pytest.raises(compare.CompareError, match="1 reference composites, but 0 were measured"):
+        compare.report("ixfold compare", "abc1234", CORNERS, {"ixf_ckmux2_8": (kit, kit, (), 160e-15)})
 
 
 def test_lef_area():
@@ -199,6 +266,43 @@ def test_data_run_measures_both_input_edges_in_one_cycle():
     assert "qdut" not in text
 
 
+def test_leakage_deck_holds_the_pin_high_then_low_and_averages_the_end_of_each_hold():
+    study = compare.STUDIES["ixf_ckmux2_8"]
+    ports = {"sg13g2_mux2_1": ["X", "A0", "A1", "S", "VDD", "VSS"], "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
+    text = compare.leakage_deck(study.runs[0], "X", ["sg13g2_mux2_1", "sg13g2_buf_8"], ports, "h.spice",
+                                "extracted", 160e-15, "typ")
+    assert "Vin pin 0 pulse(0 {vdd} 5e-09 1.666666667e-10 1.666666667e-10 4.999983333e-05 0.0001)" in text
+    assert "X0 stage0 pin 0 0 vdut 0 sg13g2_mux2_1" in text
+    assert "X1 out stage0 vdut 0 sg13g2_buf_8" in text
+    assert "Xdrv" not in text
+    assert "tran 5e-12 0.000100005 0 5e-08" in text
+    assert "meas tran high avg i(Vdut) from=4.0005e-05 to=5.0005e-05" in text
+    assert "meas tran high_early avg i(Vdut) from=1.5005e-05 to=2.5005e-05" in text
+    assert "meas tran low avg i(Vdut) from=9.0005e-05 to=0.000100005" in text
+    assert "meas tran low_early avg i(Vdut) from=6.5005e-05 to=7.5005e-05" in text
+
+
+def test_leakage_deck_refuses_a_toggled_input():
+    run = compare.STUDIES["ixf_dlh_4"].runs[1]
+    with pytest.raises(compare.CompareError, match="held at a rail"):
+        compare.leakage_deck(run, "Q", ["ixf_dlh_4"], {"ixf_dlh_4": ["Q", "D", "GATE", "VDD", "VSS"]},
+                             "h.spice", "extracted", 80e-15, "typ")
+
+
+def test_composite_is_the_kit_cell_into_the_kit_buffer_with_the_kit_cell_ports(tmp_path):
+    ports = {"sg13g2_mux2_1": ["X", "A0", "A1", "S", "VDD", "VSS"], "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
+    name, text = compare.composite(("sg13g2_mux2_1", "sg13g2_buf_8"), ports, "X", tmp_path)
+    assert name == "sg13g2_mux2_1_sg13g2_buf_8"
+    assert text.splitlines()[1:] == [
+        f".include {tmp_path.resolve()}/sg13g2_mux2_1.spice",
+        f".include {tmp_path.resolve()}/sg13g2_buf_8.spice",
+        ".subckt sg13g2_mux2_1_sg13g2_buf_8 X A0 A1 S VDD VSS",
+        "X0 stage0 A0 A1 S VDD VSS sg13g2_mux2_1",
+        "X1 X stage0 VDD VSS sg13g2_buf_8",
+        ".ends sg13g2_mux2_1_sg13g2_buf_8",
+    ]
+
+
 def test_select_run_measures_the_pin_only():
     text = _deck("ixf_ckmux2_8", "s")
     assert "meas tran rise" not in text and "meas tran fall" not in text
@@ -251,6 +355,133 @@ def test_latch_pins_and_gate_delay_match_hand_values(tmp_path, stand_ins):
     assert gate["gate_skew_ps"] < 1
 
 
+# fmax against hand values
+
+def _fmax_hand(resistance):
+    # The stand-ins' hysteresis passes while the node's swing reaches 0.3 V to 0.9 V, which a square clock
+    # gives down to a period of 4 atanh(0.5) RC. The bench's clock averages the node over one ramp, which
+    # costs that ramp's length of period.
+    return 1 / (4 * math.atanh(0.5) * resistance * 20e-15 + edges.RAMP) / 1e6
+
+
+def _fmax(cell, devices, extracted, folder):
+    return compare.measure_fmax(cell, compare.STUDIES[cell].output, devices, TYP, extracted, folder)["fmax_mhz"]
+
+
+@pytest.mark.parametrize("case", ["compare_rc_a0_slow_as_ckmux8.spice", "compare_rc_a1_slow_as_ckmux8.spice"])
+def test_mux_fmax_is_the_slower_path_in_either_order(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "ixf_ckmux2_8.spice")
+    found = _fmax("ixf_ckmux2_8", ("ixf_ckmux2_8",), tmp_path, tmp_path / "run")
+    assert found == pytest.approx(_fmax_hand(60e3), rel=0.01)
+
+
+def test_composite_fmax_runs_the_kit_cell_into_the_kit_buffer(tmp_path):
+    text = (CASES / "compare_rc_a1_slow_as_ckmux8.spice").read_text()
+    (tmp_path / "sg13g2_mux2_1.spice").write_text(text.replace("ixf_ckmux2_8", "sg13g2_mux2_1"))
+    _kit_cell("sg13g2_buf_8", tmp_path)
+    found = _fmax("ixf_ckmux2_8", ("sg13g2_mux2_1", "sg13g2_buf_8"), tmp_path, tmp_path / "run")
+    assert found == pytest.approx(_fmax_hand(60e3), rel=0.01)
+    trial = (tmp_path / "run" / "trial_01" / "fmax.sp").read_text()
+    assert "Xdut_a1 out_a1 0 in_a1 vdd vdd 0 sg13g2_mux2_1_sg13g2_buf_8" in trial
+    assert f".include {(tmp_path / 'run' / 'composite.spice').resolve()}" in trial
+
+
+def test_composite_without_its_buffer_raises(tmp_path):
+    text = (CASES / "compare_rc_a1_slow_as_ckmux8.spice").read_text()
+    (tmp_path / "sg13g2_mux2_1.spice").write_text(text.replace("ixf_ckmux2_8", "sg13g2_mux2_1"))
+    with pytest.raises(spice.SpiceError, match="sg13g2_buf_8.spice is missing"):
+        _fmax("ixf_ckmux2_8", ("sg13g2_mux2_1", "sg13g2_buf_8"), tmp_path, tmp_path / "run")
+
+
+def _cut_run(text):
+    """The fmax deck with its transient stopped halfway."""
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    words = line.split()
+    words[2] = f"{float(words[2]) / 2:.10g}"
+    return text.replace(line, " ".join(words))
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("edges_stuck_as_icg8.spice", None, "fails at 10 MHz"),
+    ("compare_rc_as_icg8.spice", lambda text: text.replace("v(out_clk)", "v(nokit)"), "ngspice reports"),
+    ("compare_rc_as_icg8.spice", _cut_run, "before the run's stop"),
+])
+def test_failed_fmax_raises(tmp_path, monkeypatch, case, change, message):
+    shutil.copy(CASES / case, tmp_path / "ixf_icg_8.spice")
+    if change:
+        written = fmax.deck
+        monkeypatch.setattr(fmax, "deck", lambda *args, **options: change(written(*args, **options)))
+    with pytest.raises(spice.SpiceError, match=message):
+        _fmax("ixf_icg_8", ("ixf_icg_8",), tmp_path, tmp_path / "run")
+
+
+# leakage against hand values
+
+def _leakage(case, folder, corner=TYP):
+    shutil.copy(CASES / case, Path(folder) / "ixf_icg_8.spice")
+    run = compare.STUDIES["ixf_icg_8"].runs[0]
+    return compare.measure_leakage(run, "GCLK", ["ixf_icg_8"], corner, folder, Path(folder) / "run", 160e-15)
+
+
+def test_leakage_is_the_mean_of_both_held_states(tmp_path):
+    # 1.2 uW through the supply resistor in both states, and 2.4 uW more through the pull-up while GCLK is low
+    values = _leakage("compare_leaky_as_icg8.spice", tmp_path)
+    assert values["leakage_pw"] == pytest.approx((1.2e6 + 3.6e6) / 2, rel=0.01)
+
+
+def test_leakage_uses_the_corner_supply(tmp_path):
+    slow = spice.corner("slow")
+    values = _leakage("compare_leaky_as_icg8.spice", tmp_path, slow)
+    assert values["leakage_pw"] == pytest.approx(2.4e6 * (slow.vdd / 1.2) ** 2, rel=0.01)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("compare_unsettled_as_icg8.spice", "input held high has not settled"),
+    ("edges_stuck_as_icg8.spice", "pW drawn from VDD with the input held high"),
+])
+def test_unsettled_or_absent_supply_current_raises(tmp_path, case, message):
+    with pytest.raises(compare.CompareError, match=message):
+        _leakage(case, tmp_path)
+
+
+def _short_leakage_run(text):
+    return text.replace("tran 5e-12 0.000100005", "tran 5e-12 6e-05")
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (lambda text: text.replace("avg i(Vdut)", "avg i(Vnokit)"), spice.SpiceError,
+     "ngspice reports: .*no such vector"),
+    # ngspice prints 0 without complaint for an average over a window past the end of the run
+    (_short_leakage_run, compare.CompareError, "0 pW drawn from VDD with the input held low"),
+])
+def test_failed_leakage_measure_raises(tmp_path, monkeypatch, change, error, message):
+    written = compare.leakage_deck
+    monkeypatch.setattr(compare, "leakage_deck", lambda *args: change(written(*args)))
+    with pytest.raises(error, match=message):
+        _leakage("compare_leaky_as_icg8.spice", tmp_path)
+
+
+@pytest.mark.parametrize("values, error, message", [
+    ({"high": -1e-9, "high_early": -1e-9, "low": -1e-9}, spice.SpiceError, "no value printed for low_early"),
+    ({"high": -1e-9, "high_early": -1.06e-9, "low": -1e-9, "low_early": -1e-9}, compare.CompareError,
+     "held high has not settled"),
+    ({"high": -1e-9, "high_early": -1e-9, "low": -1e-9, "low_early": -0.94e-9}, compare.CompareError,
+     "held low has not settled"),
+    ({"high": 1e-9, "high_early": 1e-9, "low": -1e-9, "low_early": -1e-9}, compare.CompareError,
+     "-1200 pW drawn from VDD"),
+])
+def test_garbled_leakage_values_raise(values, error, message):
+    result = spice.Result({name: [value] for name, value in values.items()}, 1, Path("leakage.log"))
+    with pytest.raises(error, match=message):
+        compare.leakage(result, 1.2, result.log)
+
+
+def test_leakage_within_the_settling_limit_is_the_mean_of_the_late_windows():
+    values = {"high": -1e-9, "high_early": -1.04e-9, "low": -3e-9, "low_early": -2.9e-9}
+    result = spice.Result({name: [value] for name, value in values.items()}, 1, Path("leakage.log"))
+    assert compare.leakage(result, 1.2, result.log) == pytest.approx(2400)
+
+
 # command
 
 def _fake_build(tmp_path, monkeypatch, netlists):
@@ -275,25 +506,38 @@ def _fake_build(tmp_path, monkeypatch, netlists):
 
 
 def test_command_writes_one_table_per_cell(tmp_path, monkeypatch):
-    _fake_build(tmp_path, monkeypatch, {cell: CASES / case for cell, case in STAND_INS.items()})
-    result = CliRunner().invoke(main, ["compare", "--corners", "typ", "-j", "1"])
+    _fake_build(tmp_path, monkeypatch, {cell: CASES / case for cell, case in BOUNDED.items()})
+    result = CliRunner().invoke(main, ["compare", "--corners", "typ", "-j", "4"])
     assert result.exit_code == 0, result.output
     text = (tmp_path / "reports" / "compare.md").read_text()
-    assert "Made by `ixfold compare --corners typ -j 1` at commit abc1234." in text
+    assert "Made by `ixfold compare --corners typ -j 4` at commit abc1234." in text
     assert text.count("| device | corner |") == 3
     assert "| ixf_dlh_4 | typ | 61.69 | 19." in text
-    assert "| sg13g2_mux2_2 + sg13g2_buf_8 | typ | 41.73 |" in text
+    assert "## ixf_ckmux2_8 against sg13g2_mux2_1 + sg13g2_buf_8" in text
+    assert "| sg13g2_mux2_1 + sg13g2_buf_8 | typ | 41.73 |" in text
+    assert "| sg13g2_mux2_2 + sg13g2_buf_8 (reference only) | typ | 43.55 |" in text
+
+    # the stand-ins' fmax and leakage, read back from the last two columns
+    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in text.splitlines() if "| typ |" in line}
+    assert float(rows["ixf_icg_8"][-2]) == pytest.approx(_fmax_hand(50e3), rel=0.01)
+    assert float(rows["ixf_ckmux2_8"][-2]) == pytest.approx(_fmax_hand(60e3), rel=0.01)
+    for cell in BOUNDED:
+        assert float(rows[cell][-1].rstrip(" |")) == pytest.approx(1e6, rel=0.01)
+    for kit in ("sg13g2_lgcp_1 + sg13g2_buf_8", "sg13g2_dlhq_1 + sg13g2_buf_4", "sg13g2_mux2_1 + sg13g2_buf_8"):
+        assert 1000 < float(rows[kit][-2]) < 10000
+        assert 0 < float(rows[kit][-1].rstrip(" |")) < 1e4
 
 
 @pytest.mark.parametrize("netlists, message", [
-    ({"ixf_icg_8": CASES / "edges_stuck_as_icg8.spice"}, "ngspice reports"),
+    ({"ixf_icg_8": CASES / "edges_stuck_as_icg8.spice"}, "fails at 10 MHz"),
     ({}, "netlist .*ixf_icg_8.spice is missing"),
-    ({"ixf_icg_8": CASES / "edges_rc_as_icg8.spice", "ixf_dlh_4": CASES / "fmax_clock_pin_as_dlh4.spice"},
-     "port CLK has no net"),
+    ({"ixf_dlh_4": CASES / "fmax_clock_pin_as_dlh4.spice"}, "port CLK has no net"),
 ])
 def test_failed_input_fails_the_command_and_writes_nothing(tmp_path, monkeypatch, netlists, message):
+    # one job at a time, so that the first job's error is the one printed
     _fake_build(tmp_path, monkeypatch, netlists)
-    result = CliRunner().invoke(main, ["compare", "--cells", ",".join(netlists) or "ixf_icg_8", "--corners", "typ"])
+    result = CliRunner().invoke(main, ["compare", "--cells", ",".join(netlists) or "ixf_icg_8", "--corners", "typ",
+                                       "-j", "1"])
     assert result.exit_code != 0
     assert result.output.strip().splitlines()[-1].startswith("Error:")
     assert len([line for line in result.output.splitlines() if line.startswith("Error:")]) == 1

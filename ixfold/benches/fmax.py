@@ -165,12 +165,14 @@ def _latch(cell, ports, family, drive, period):
     ]
 
 
-def deck(cell, ports, frequency, header, netlist, corner_name):
+def deck(cell, ports, frequency, header, netlist, corner_name, device=None):
+    """The bench for cell's family and drive, run on the subcircuit device (by default the cell itself)."""
     family, drive = family_of(cell)
+    device = device or cell
     period = 1 / frequency
     step = period / STEPS_PER_PERIOD
     lines = [
-        f"fmax of {cell} at {corner_name}, {frequency / 1e6:.6g} MHz",
+        f"fmax of {device} at {corner_name}, {frequency / 1e6:.6g} MHz",
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
@@ -178,7 +180,7 @@ def deck(cell, ports, frequency, header, netlist, corner_name):
 
     # a latch has one instance, a clock gate or mux one per clock path
     instances = _latch if isinstance(family, Latch) else _clock_paths
-    lines += instances(cell, ports, family, drive, period)
+    lines += instances(device, ports, family, drive, period)
 
     outputs = " ".join(f"v({node})" for node in output_nodes(family))
     lines += [
@@ -197,13 +199,13 @@ def passes(family, time, outputs, vdd, period):
     return all(judge(time, output, vdd, start) for output in outputs)
 
 
-def trial(cell, ports, vdd, header, netlist, folder, corner_name, frequency, budget=None):
+def trial(cell, ports, vdd, header, netlist, folder, corner_name, frequency, budget=None, device=None):
     """One run at frequency in its own folder; True if every output passes."""
     family, _ = family_of(cell)
     folder = Path(folder)
     waveform = folder / WAVEFORM
     waveform.unlink(missing_ok=True)
-    text = deck(cell, ports, frequency, Path(header).resolve(), Path(netlist).resolve(), corner_name)
+    text = deck(cell, ports, frequency, Path(header).resolve(), Path(netlist).resolve(), corner_name, device)
     result = spice.run(text, folder, name="fmax", budget=budget)
     if result.transients != 1:
         raise spice.SpiceError(f"{result.log}: {result.transients} transient analyses, not 1")
@@ -212,13 +214,14 @@ def trial(cell, ports, vdd, header, netlist, folder, corner_name, frequency, bud
     return passes(family, time, outputs, vdd, period)
 
 
-def measure(cell, vdd, header, netlist, folder, corner_name):
+def measure(cell, vdd, header, netlist, folder, corner_name, device=None):
+    """fmax of cell, or of the subcircuit device in netlist run as cell's family and drive."""
     family_of(cell)
-    ports = spice.subckt_ports(netlist, cell)
+    ports = spice.subckt_ports(netlist, device or cell)
     budget = spice.Budget(TRIALS)
 
     def run(frequency):
         trial_folder = Path(folder) / f"trial_{budget.used + 1:02d}"
-        return trial(cell, ports, vdd, header, netlist, trial_folder, corner_name, frequency, budget)
+        return trial(cell, ports, vdd, header, netlist, trial_folder, corner_name, frequency, budget, device)
 
     return {"fmax_mhz": search(run) / 1e6, "trials": budget.used}
