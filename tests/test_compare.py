@@ -364,6 +364,11 @@ def _fmax_hand(resistance):
     return 1 / (4 * math.atanh(0.5) * resistance * 20e-15 + edges.RAMP) / 1e6
 
 
+def _within_walk(found, hand):
+    """The walk's last pass lies below the hand value by at most one fine step."""
+    return hand / (1 + fmax.FINE_STEP) * 0.99 <= found <= hand * 1.01
+
+
 def _fmax(cell, devices, extracted, folder):
     return compare.measure_fmax(cell, compare.STUDIES[cell].output, devices, TYP, extracted, folder)["fmax_mhz"]
 
@@ -372,7 +377,7 @@ def _fmax(cell, devices, extracted, folder):
 def test_mux_fmax_is_the_slower_path_in_either_order(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "ixf_ckmux2_8.spice")
     found = _fmax("ixf_ckmux2_8", ("ixf_ckmux2_8",), tmp_path, tmp_path / "run")
-    assert found == pytest.approx(_fmax_hand(60e3), rel=0.01)
+    assert _within_walk(found, _fmax_hand(60e3))
 
 
 def test_composite_fmax_runs_the_kit_cell_into_the_kit_buffer(tmp_path):
@@ -380,7 +385,7 @@ def test_composite_fmax_runs_the_kit_cell_into_the_kit_buffer(tmp_path):
     (tmp_path / "sg13g2_mux2_1.spice").write_text(text.replace("ixf_ckmux2_8", "sg13g2_mux2_1"))
     _kit_cell("sg13g2_buf_8", tmp_path)
     found = _fmax("ixf_ckmux2_8", ("sg13g2_mux2_1", "sg13g2_buf_8"), tmp_path, tmp_path / "run")
-    assert found == pytest.approx(_fmax_hand(60e3), rel=0.01)
+    assert _within_walk(found, _fmax_hand(60e3))
     trial = (tmp_path / "run" / "trial_01" / "fmax.sp").read_text()
     assert "Xdut_a1 out_a1 0 in_a1 vdd vdd 0 sg13g2_mux2_1_sg13g2_buf_8" in trial
     assert f".include {(tmp_path / 'run' / 'composite.spice').resolve()}" in trial
@@ -519,8 +524,8 @@ def test_command_writes_one_table_per_cell(tmp_path, monkeypatch):
 
     # the stand-ins' fmax and leakage, read back from the last two columns
     rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in text.splitlines() if "| typ |" in line}
-    assert float(rows["ixf_icg_8"][-2]) == pytest.approx(_fmax_hand(50e3), rel=0.01)
-    assert float(rows["ixf_ckmux2_8"][-2]) == pytest.approx(_fmax_hand(60e3), rel=0.01)
+    assert _within_walk(float(rows["ixf_icg_8"][-2]), _fmax_hand(50e3))
+    assert _within_walk(float(rows["ixf_ckmux2_8"][-2]), _fmax_hand(60e3))
     for cell in BOUNDED:
         assert float(rows[cell][-1].rstrip(" |")) == pytest.approx(1e6, rel=0.01)
     for kit in ("sg13g2_lgcp_1 + sg13g2_buf_8", "sg13g2_dlhq_1 + sg13g2_buf_4", "sg13g2_mux2_1 + sg13g2_buf_8"):

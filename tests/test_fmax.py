@@ -17,8 +17,8 @@ VDD = TYP.vdd
 PERIOD = 1e-9
 EDGE = 0.05 * PERIOD
 
-# ratio of the bracket after the search's bisection steps
-STEP = (fmax.HIGHEST / fmax.LOWEST) ** (1 / 2 ** fmax.STEPS)
+# ratio between two points of the fine walk
+STEP = 1 + fmax.FINE_STEP
 
 
 def _square(duties, low=0.0, high=VDD):
@@ -49,24 +49,56 @@ def _limited(limit):
     return trial, tried
 
 
-@pytest.mark.parametrize("limit", [1234e6, 10.5e6, 9.9e9])
+@pytest.mark.parametrize("limit", [1234e6, 150e6, 9.9e9])
 def test_search_finds_a_known_limit_within_one_step(limit):
     trial, tried = _limited(limit)
     found = fmax.search(trial)
     assert found < limit <= found * STEP * (1 + 1e-9)
-    assert tried[:2] == [fmax.LOWEST, fmax.HIGHEST]
-    assert len(tried) == fmax.TRIALS == 16
+    assert tried[0] == fmax.LOWEST
+    assert len(tried) <= fmax.TRIALS
+    assert all(frequency < limit for frequency in tried if frequency <= found)
+
+
+def test_search_reports_below_a_failing_band():
+    # passes to 2.0 GHz, fails up to 2.25 GHz, passes again to 2.8 GHz; no coarse point lands in the band
+    tried = []
+
+    def trial(frequency):
+        tried.append(frequency)
+        return not 2.0e9 <= frequency <= 2.25e9 and frequency < 2.8e9
+
+    found = fmax.search(trial)
+    assert found < 2.0e9
+    assert found * STEP >= 2.0e9
+    below = [frequency for frequency in tried if frequency <= found]
+    assert all(trial(frequency) for frequency in below)
 
 
 @pytest.mark.parametrize("limit, message", [
     (fmax.LOWEST, "fails at 10 MHz"),
-    (2 * fmax.HIGHEST, "passes at 10000 MHz"),
+    (2 * fmax.HIGHEST, "passes at every point up to 10000 MHz"),
+    (30e6, "fine walk fails at its first point"),
 ])
-def test_unbracketed_search_raises(limit, message):
+def test_undecided_search_raises(limit, message):
     trial, tried = _limited(limit)
     with pytest.raises(spice.SpiceError, match=message):
         fmax.search(trial)
-    assert len(tried) <= 2
+    assert len(tried) <= fmax.TRIALS
+
+
+def test_fine_walk_that_never_fails_raises():
+    # fails only on the coarse grid's point at 1 GHz, so the fine walk passes on past it
+    with pytest.raises(spice.SpiceError, match="fine walk passes up to"):
+        fmax.search(lambda frequency: abs(frequency - 1e9) > 1e3)
+
+
+def test_search_stops_one_trial_past_its_limit():
+    trial, tried = _limited(1234e6)
+    fmax.search(trial)
+    needed = len(tried)
+    assert fmax.search(_limited(1234e6)[0], limit=needed)
+    with pytest.raises(spice.SpiceError, match=f"more than {needed - 1} trials"):
+        fmax.search(_limited(1234e6)[0], limit=needed - 1)
 
 
 # cycle judge
@@ -104,6 +136,13 @@ def test_one_short_swing_among_full_ones_fails():
 
 def test_too_few_cycles_fail():
     assert not _judge([0.5] * 7)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.019, True), (1.021, False), (0.979, False)])
+def test_cycles_at_the_wrong_rate_fail(ratio, passes):
+    # the square's cycles last PERIOD; the judge expects PERIOD * ratio
+    time, output = _square([0.5] * 8)
+    assert fmax.judge(time, output, VDD, PERIOD / 2, period=PERIOD * ratio) is passes
 
 
 def test_judged_cycles_start_after_settling():
@@ -207,9 +246,9 @@ def test_latches_have_a_bench(cell):
     ("ixf_dll_4", "GATE_N", ["Q", "D", "GATE_N", "VDD", "VSS"], ""),
     ("ixf_dlhr_4", "GATE", ["Q", "D", "GATE", "RESET_B", "VDD", "VSS"], " vdd"),
 ])
-@pytest.mark.parametrize("period", [2e-9, 0.4e-9, 0.2e-9])
+@pytest.mark.parametrize("period", [2e-9, 0.4e-9])
 def test_latch_deck_moves_d_a_quarter_period_before_each_opening_gate_edge(cell, gate, ports, held, period):
-    # at 2.5 GHz the gate's ramps leave it fully closed for 33 ps, and at 5 GHz it is a triangle
+    # at 2.5 GHz the gate's ramps leave it fully closed for 33 ps
     text = fmax.deck(cell, ports, 1 / period, "h.spice", "n.spice", "typ")
     assert f"Xdut out_q data gate{held} vdd 0 {cell}" in text
     assert "Cload out_q 0 8e-14" in text
@@ -234,6 +273,16 @@ def test_latch_deck_moves_d_a_quarter_period_before_each_opening_gate_edge(cell,
         moving = (data > 0.01 * VDD) & (data < 0.99 * VDD) & (np.abs(time - moment) < period / 4)
         closed = gate_level[moving] if opens_rising else VDD - gate_level[moving]
         assert closed.max() < 0.02 * VDD
+
+
+@pytest.mark.parametrize("frequency, fits", [(2.5e9, True), (2.9e9, True), (3.0e9, False), (5e9, False)])
+def test_latch_trial_fails_unrun_where_d_cannot_end_before_the_gate_opens(tmp_path, frequency, fits):
+    # above about 2.94 GHz the gate's ramps leave less than one time step fully closed
+    assert fmax.data_fits(1 / frequency) is fits
+    if not fits:
+        assert fmax.trial("ixf_dlh_4", DLH_PORTS, VDD, "h.spice", "n.spice", tmp_path / "run", "typ",
+                          frequency) is False
+        assert not (tmp_path / "run").exists()
 
 
 def test_latch_run_counts_settling_judged_and_tail_cycles_of_q():
@@ -284,9 +333,9 @@ def test_stand_in_latch_fmax_matches_hand_value_and_holds_again(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(spice.model_header(TYP))
     values = fmax.measure("ixf_dlh_4", VDD, header, STAND_IN, tmp_path / "search", "typ")
-    assert values["trials"] == fmax.TRIALS
+    assert values["trials"] <= fmax.TRIALS
     found = values["fmax_mhz"] * 1e6
-    assert found == pytest.approx(hand, rel=0.03)
+    assert hand / STEP * 0.97 <= found <= hand * 1.03
 
     ports = spice.subckt_ports(STAND_IN, "ixf_dlh_4")
     again = [fmax.trial("ixf_dlh_4", ports, VDD, header, STAND_IN, tmp_path / name, "typ", frequency)
@@ -299,7 +348,7 @@ def test_latch_bench_command_prints_fmax(tmp_path, monkeypatch, capsys):
     assert main(["fmax", "ixf_dlh_4", "--netlist", str(STAND_IN), "--dir", str(tmp_path / "run")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"fmax_mhz", "trials"}
-    assert float(printed["trials"]) == fmax.TRIALS
+    assert 1 < float(printed["trials"]) <= fmax.TRIALS
 
 
 # real cell
@@ -324,7 +373,7 @@ def test_found_fmax_passes_again_and_fails_ten_percent_above(tmp_path, extracted
     header = tmp_path / "header.spice"
     header.write_text(spice.model_header(TYP))
     values = fmax.measure(cell, VDD, header, netlist, tmp_path / "search", "typ")
-    assert values["trials"] == 16
+    assert values["trials"] <= fmax.TRIALS
     found = values["fmax_mhz"] * 1e6
     assert fmax.LOWEST < found < fmax.HIGHEST
 

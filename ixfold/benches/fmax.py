@@ -1,16 +1,21 @@
 """Fmax bench: the highest clock frequency that a cell passes with full swing and balanced duty."""
 
 import math
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
 from . import edges, glitch, release_family
 
 LOWEST = 10e6
+WALK_START = 100e6
 HIGHEST = 10e9
-STEPS = 14
-TRIALS = STEPS + 2
+POINTS_PER_DECADE = 8
+FINE_STEP = 0.04
+# the coarse walk's points up to HIGHEST, and the fine walk's from half its first failure up to it
+COARSE_POINTS = round(POINTS_PER_DECADE * math.log10(HIGHEST / WALK_START)) + 1
+FINE_POINTS = math.ceil(math.log(2) / math.log(1 + FINE_STEP)) + 1
+TRIALS = 1 + COARSE_POINTS + FINE_POINTS
+DURATION_TOLERANCE = 0.02
 SETTLE_CYCLES = 4
 CYCLES = 8
 LOW = 0.1
@@ -25,20 +30,9 @@ WAVEFORM = "fmax.txt"
 TAIL_CYCLES = 2
 
 
-@dataclass(frozen=True)
-class Latch:
-    gate: str
-    data: str
-    output: str
-    opens_low: bool = False
-    held: dict = field(default_factory=dict)
-
-
-LATCHES = {
-    "dlh": Latch("GATE", "D", "Q"),
-    "dll": Latch("GATE_N", "D", "Q", opens_low=True),
-    "dlhr": Latch("GATE", "D", "Q", held={"RESET_B": 1}),
-}
+# latches share the edge bench's description
+Latch = edges.Latch
+LATCHES = edges.LATCHES
 
 
 def family_of(cell):
@@ -58,26 +52,55 @@ def output_nodes(family):
 
 # search
 
-def search(trial, lowest=LOWEST, highest=HIGHEST, steps=STEPS):
-    """Bisects on a log scale for the highest passing frequency."""
-    if not trial(lowest):
-        raise spice.SpiceError(f"the trial fails at {lowest / 1e6:g} MHz, the lowest frequency searched")
-    if trial(highest):
-        raise spice.SpiceError(f"the trial passes at {highest / 1e6:g} MHz, the highest frequency searched")
-    low, high = lowest, highest
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if trial(middle):
-            low = middle
-        else:
-            high = middle
-    return low
+def search(trial, limit=TRIALS):
+    """Highest frequency of a fine walk below the first failure of a coarse one.
+
+    A cell may fail in a band and pass again above it, so nothing is inferred from a pass: fmax
+    is the last pass of the fine walk, and every frequency tried below it passed.
+    """
+    tried = []
+
+    def run(frequency):
+        if len(tried) >= limit:
+            raise spice.SpiceError(f"the search needs more than {limit} trials")
+        tried.append(frequency)
+        return trial(frequency)
+
+    if not run(LOWEST):
+        raise spice.SpiceError(f"the trial fails at {LOWEST / 1e6:g} MHz, the lowest frequency searched")
+
+    # coarse walk
+    failed = None
+    for index in range(COARSE_POINTS):
+        frequency = WALK_START * 10 ** (index / POINTS_PER_DECADE)
+        if not run(frequency):
+            failed = frequency
+            break
+    if failed is None:
+        raise spice.SpiceError(f"the trial passes at every point up to {HIGHEST / 1e6:g} MHz, "
+                               "the highest frequency searched")
+
+    # fine walk from half the first failure
+    passed = None
+    for index in range(FINE_POINTS):
+        frequency = failed / 2 * (1 + FINE_STEP) ** index
+        if not run(frequency):
+            break
+        passed = frequency
+    else:
+        raise spice.SpiceError(f"the fine walk passes up to {frequency / 1e6:g} MHz, above the coarse walk's "
+                               f"failure at {failed / 1e6:g} MHz")
+    if passed is None:
+        raise spice.SpiceError(f"the fine walk fails at its first point, {failed / 2e6:g} MHz, half the coarse "
+                               f"walk's first failure")
+    return passed
 
 
 # cycle judge
 
-def judge(time, output, vdd, start, cycles=CYCLES):
-    """True if each of the first cycles output cycles after start crosses both swing levels with its duty in range.
+def judge(time, output, vdd, start, cycles=CYCLES, period=None):
+    """True if each of the first cycles output cycles after start crosses both swing levels with its duty in range,
+    and, where period is given, lasts that period within DURATION_TOLERANCE.
 
     A cycle runs from one rising 50% crossing to the next.
     """
@@ -94,6 +117,8 @@ def judge(time, output, vdd, start, cycles=CYCLES):
         if during.max() <= HIGH * vdd or during.min() >= LOW * vdd:
             return False
         if not DUTY_MIN <= (fall - rise) / (next_rise - rise) <= DUTY_MAX:
+            return False
+        if period is not None and abs(next_rise - rise - period) > DURATION_TOLERANCE * period:
             return False
     return True
 
@@ -117,11 +142,21 @@ def clock_source(name, node, period, falling=False):
     return square_source(name, node, period / 2, ramp(period), period, falling)
 
 
+def closed_time(period):
+    """The gate's fully closed time in each period, between its ramps."""
+    return period / 2 - ramp(period)
+
+
 def data_ramp(period):
-    # D's ramp shrinks to fit the gate's fully closed time, which is gone at 3 GHz, so one time step is
-    # the floor. With the clock's ramp, D would still be moving above 1.5 GHz as the gate opened, and Q
-    # would follow D's late edge instead of the gate.
-    return max(min(edges.RAMP, period / 2 - ramp(period)), period / STEPS_PER_PERIOD)
+    # D's ramp shrinks to fit the gate's fully closed time, with one time step as its floor. With the
+    # clock's ramp, D would still be moving above 1.5 GHz as the gate opened, and Q would follow D's
+    # late edge instead of the gate.
+    return max(min(edges.RAMP, closed_time(period)), period / STEPS_PER_PERIOD)
+
+
+def data_fits(period):
+    """True if D's edge ends before the gate's opening ramp begins."""
+    return data_ramp(period) <= closed_time(period) * (1 + 1e-9)
 
 
 def data_source(name, node, period):
@@ -196,12 +231,19 @@ def deck(cell, ports, frequency, header, netlist, corner_name, device=None):
 def passes(family, time, outputs, vdd, period):
     """True if every output judges clean over its own period."""
     start = judged_start(family, period)
-    return all(judge(time, output, vdd, start) for output in outputs)
+    expected = output_period(family, period)
+    return all(judge(time, output, vdd, start, period=expected) for output in outputs)
 
 
 def trial(cell, ports, vdd, header, netlist, folder, corner_name, frequency, budget=None, device=None):
-    """One run at frequency in its own folder; True if every output passes."""
+    """One run at frequency in its own folder; True if every output passes.
+
+    A latch fails without a run where D's edge cannot end before the gate opens, since Q would
+    then be timed by D and not by the gate.
+    """
     family, _ = family_of(cell)
+    if isinstance(family, Latch) and not data_fits(1 / frequency):
+        return False
     folder = Path(folder)
     waveform = folder / WAVEFORM
     waveform.unlink(missing_ok=True)
