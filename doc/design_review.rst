@@ -10,8 +10,10 @@ area by its kit composite. Rows D1 to D4 came from the review of the change
 after the central cells, which gave the clock mux an inverter chain, compared
 each cell with the one composite that bounds its area, balanced the latch on
 its gate path, changed the fmax search and added gcd as a routed design; the
-rows stand here as the work that answers them lands. For each row we give the
-fix and the test or run of this project that covers it.
+rows stand here as the work that answers them lands. Rows L1 and K1 came from
+the same change, from the latch's measured skew and from our characteriser run
+on the kit's own latch. For each row we give the fix and the test or run of
+this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +256,57 @@ fix and the test or run of this project that covers it.
        delays.
      - reports/compare.md, made by ``ixfold compare``. Our CLK pin is 9.2 fF
        against 5.2 fF for sg13g2_lgcp_1, and signoff/pending lists that miss.
+   * - D1
+     - high
+     - The fmax bisection assumed that a cell passing at one frequency passes
+       at every lower one. The first ixf_dlh_4 passed to about 1.8 GHz at
+       typ, failed from 2.0 to 2.25 GHz and passed again to 2.8 GHz, so the
+       bisection printed 3.0 GHz. A log grid of 8 points per decade steps
+       33% and stepped over that 12.5% band. The passes above the band came
+       where D's edge ran into the opening ramp, so D and not the gate timed
+       Q there.
+     - A walk: 10 MHz, then 8 points per decade from 100 MHz to the first
+       failure F, then 4% steps from F/2 to the first failure, fmax being the
+       last pass. Every judged cycle must last its expected period within 2%.
+       A latch trial where D's edge cannot end before the opening ramp fails
+       without a run.
+     - ``tests/test_fmax.py``: a stand-in that fails only from 2.0 to 2.25
+       GHz gives a figure below 2.0 GHz with every lower trial passing; an
+       output at the wrong rate fails at 2.1% and passes at 1.9%; the search
+       stops one trial past its limit; 10 MHz failing, no failure up to 10
+       GHz and a fine walk that fails at once or never are errors; garbled
+       or cut waveforms raise. The found fmax of the extracted ixf_icg_8 and
+       ixf_dlh_4 passes again and fails at 1.1 times it.
+       ``signoff run signoff/central.toml`` on the tree of commit 0586dab
+       gives 2221 MHz at typ for ixf_dlh_4.
+   * - L1
+     - medium
+     - The first ixf_dlh_4's Q fell through the gate inverter and the input
+       stack's series PMOS at an opening edge, but rose as soon as the NMOS
+       enable turned on, so GATE to Q differed by 47.8 ps at typ and 71.1 ps
+       at slow in the edge bench. A lock-up latch in a clock path passes
+       that to the duty cycle.
+     - The output NMOS fingers take the full band of 0.96 um and the input
+       NMOS stack is narrowed to 0.52 um, so the gate path balances at both
+       corners. D to Q then rises about 35 ps later than it falls, which is
+       reported and not bound.
+     - The locked row skew_ixf_dlh_4 on ``edges_ixf_dlh_4`` in ``signoff run
+       signoff/central.toml``: 7.3 ps at typ and 2.4 ps at slow on the tree
+       of commit cc47947. ``tests/test_edges.py`` reads both latch edges a
+       second way from the raw waveform, takes skew_ps from the gate path in
+       both orders, and fails a latch whose Q never moves.
+   * - K1
+     - medium
+     - Our characteriser did not close the D-falling setup search of the
+       kit's sg13g2_dlhq_1 at typ or slow: every trial stayed punctual with a
+       flat push-out of about 6 ps, and the search crept down a fraction of a
+       picosecond a step until its steps ran out.
+     - A punctual trial steers the search only while its push-out falls
+       measurably from its neighbours; otherwise the search bisects.
+     - ``tests/test_characterise.py``: stand-ins with a flat push-out until a
+       sharp edge at either end of the range close within the step limit.
+       reports/kit_check.md runs sg13g2_dlhq_1 at typ and slow beside the
+       kit's tables, each search closing within 300 analyses.
    * - D4
      - low
      - A clock mux with three stages at drive 4 gives X = S ? not A1 : not A0,

@@ -49,11 +49,18 @@ ixf_dlh_4 is 10 sites wide (36.29 um²) against 45.36 um² for sg13g2_dlhq_1 fol
 
 | device | NMOS (um) | PMOS (um) |
 |---|---|---|
-| input clocked inverter, one stack | 0.60 | 1.12 |
+| input clocked inverter, one stack | 0.52 | 1.12 |
 | gate, feedback and feedback clocked inverters | 0.45 | 0.60 |
-| output inverter, 4 fingers | 2.96 | 4.48 |
+| output inverter, 4 fingers | 3.84 | 4.48 |
 
-The clocked inverter at the input drives the output gate with a fanout of about 4. Through sg13g2_buf_2 (reports/compare.md), ours is faster than the composite from D and from GATE at both corners. The misses are its GATE pin (4.6 fF against 3.0 fF) and its GATE to Q skew (44.5 ps at typ), because Q falls through the input stack's series PMOS.
+A latch in a clock path passes its gate edge to Q, so it keeps a clock's duty only if Q rises and falls equally fast from that edge. At an opening GATE edge, Q rises as soon as the input stack's NMOS enable turns on, but it falls only once the gate inverter has pulled gn down and the series PMOS has pulled m up. We therefore give the output NMOS fingers the full band height of 0.96 um and narrow the input NMOS stack until the two edges match at both corners. The cost is on the D to Q path, which now rises about 35 ps later than it falls. `signoff run signoff/central.toml` on the tree of commit cc47947 gives these figures for `edges_ixf_dlh_4`, at 80 fF with a 100 ps input ramp:
+
+| corner | GATE to Q rise / fall (ps) | skew_ps | limit (ps) | D to Q rise / fall (ps), not bound |
+|---|---|---|---|---|
+| typ | 267.0 / 274.3 | 7.3 | 15 | 283.1 / 247.8 |
+| slow | 412.6 / 414.9 | 2.4 | 15 | 441.5 / 375.1 |
+
+The clocked inverter at the input drives the output gate with a fanout of about 4. reports/compare.md sets the latch beside sg13g2_dlhq_1 followed by sg13g2_buf_4, both driven through sg13g2_buf_2.
 
 ## The clock mux
 
@@ -110,28 +117,28 @@ Yosys infers our clock gate when the clockgate pass is given our Liberty (`clock
 
 ## Characterisation
 
-`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make views` gave these figures, for the clock gate and the latch at commit ab52fc6 and for the clock mux at commit ba9dbc4 (`make lib`, whose icg and latch Liberty came out unchanged), delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
+`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make lib` gave these figures, for the clock gate at commit ab52fc6, for the clock mux at commit ba9dbc4 and for the latch at commit cc47947 (the later runs left the clock gate's Liberty unchanged), delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
 
 | cell | corner | analyses | delays, rise / fall (ps) | constraints (ps) |
 |---|---|---|---|---|
 | ixf_icg_8 | typ | 251 | CLK to GCLK 178.8 / 176.6 | GATE setup rising / falling 139.5 / 226.7 |
 | ixf_icg_8 | slow | 269 | CLK to GCLK 275.1 / 264.9 | GATE setup rising / falling 210.8 / 295.3 |
-| ixf_dlh_4 | typ | 290 | D to Q 233.8 / 243.3, GATE to Q 218.7 / 266.4 | D setup 315.1 / 175.4, hold -247.1 / -133.1, GATE pulse 311.5 |
-| ixf_dlh_4 | slow | 297 | D to Q 367.5 / 375.1, GATE to Q 342.0 / 410.0 | D setup 416.2 / 246.9, hold -323.7 / -186.7, GATE pulse 395.8 |
+| ixf_dlh_4 | typ | 292 | D to Q 269.1 / 235.1, GATE to Q 251.8 / 258.9 | D setup 346.3 / 178.7, hold -274.2 / -133.7, GATE pulse 342.1 |
+| ixf_dlh_4 | slow | 291 | D to Q 426.6 / 360.5, GATE to Q 397.6 / 396.7 | D setup 469.7 / 252.7, hold -363.4 / -186.5, GATE pulse 447.4 |
 | ixf_ckmux2_8 | typ | 163 | A0 to X 235.1 / 238.7, A1 to X 233.2 / 239.9 | none |
 | ixf_ckmux2_8 | slow | 163 | A0 to X 365.4 / 369.9, A1 to X 361.6 / 372.2 | none |
 
-The latch is the one near the limit of 300 analyses per cell and corner. Its searches take their nominal delays from its own D and GATE arcs, and its quiet edges are found from the size of Q's glitch, which keeps it at 297 at slow. Every library passes signoff's liberty and arcs checks, including the latch's pulse width and its setup and hold on both D edges.
+The latch is the one near the limit of 300 analyses per cell and corner. Its searches take their nominal delays from its own D and GATE arcs, and its quiet edges are found from the size of Q's glitch, which keeps it at 292 at typ. Every library passes signoff's liberty and arcs checks, including the latch's pulse width and its setup and hold on both D edges.
 
-The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. The fmax bench gives these figures in `signoff run signoff/central.toml`, on the tree of commit ab52fc6 for the clock gate and the latch and of commit ba9dbc4 for the clock mux (not bound, compared with the kit):
+The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. The fmax bench gives these figures in `signoff run signoff/central.toml` on the tree of commit 0586dab (not bound, compared with the kit in reports/compare.md):
 
 | cell | typ (MHz) | slow (MHz) |
 |---|---|---|
-| ixf_icg_8 | 2403 | 1650 |
-| ixf_dlh_4 | 3000, see below | 1280 |
-| ixf_ckmux2_8 | 2883 | 1930 |
+| ixf_icg_8 | 2340 | 1601 |
+| ixf_dlh_4 | 2221 | 1540 |
+| ixf_ckmux2_8 | 2848 | 1898 |
 
-The fmax search bisects on the assumption that a cell passing at one frequency passes at every lower one. ixf_dlh_4 at typ breaks that: it fails from 2.0 to 2.25 GHz, where Q's duty reaches 55.1%, and passes again up to 2.8 GHz, so about 1.8 GHz is the figure to use. signoff/pending lists this. reports/kit_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 beside the kit's own table.
+The fmax search assumes nothing about frequencies it has not tried, because the first latch passed up to 1.8 GHz, failed from 2.0 to 2.25 GHz and passed again up to 2.8 GHz. It tries 10 MHz, walks up a grid of 8 points per decade from 100 MHz to the first failure F, then walks from F/2 upwards in steps of 4% and stops at its first failure. fmax is the last pass of that second walk, so every frequency tried below it passed. Each judged output cycle must also last its expected period within 2%. A latch's D edge sits in the middle of the gate's closed phase and must end before the opening ramp begins, which it cannot do above about 2.94 GHz with a 100 ps ramp, so the latch bench fails there without a run. reports/kit_check.md runs the same characteriser on the kit's sg13g2_lgcp_1 and sg13g2_dlhq_1 beside the kit's own tables.
 
 ## Status
 
@@ -157,7 +164,7 @@ The package needs Python 3.11 and installs gdstk (the layout writer), klayout, c
 | OpenROAD flow scripts ($FLOW_HOME), with Yosys and OpenROAD | the routed block |
 | the IHP SG13G2 kit ($PDK_ROOT/ihp-sg13g2) | layers, rules, models and the kit cells |
 
-Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending, and that is where the project stands today. The style study will run only the drc, lvs and pex checks, so its verdict is `SIGNOFF PARTIAL` by design.
+Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending. `signoff run signoff/central.toml` ends `SIGNOFF PASS` on the tree of commit 0586dab, while signoff/pending still lists the cells, study figures and comparisons that are not met yet, so no release is cut. The style study will run only the drc, lvs and pex checks, so its verdict is `SIGNOFF PARTIAL` by design.
 
 ## Use
 
