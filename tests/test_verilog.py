@@ -1,11 +1,20 @@
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
+from ixfold import verilog
 from ixfold.characterise.liberty import write_liberty
 from ixfold.characterise.model import Arc, Characterised, Constraint, Corner, Pin, PulseWidth, Table
 from ixfold.circuits import ckmux2, dlh, icg, tap
 from ixfold.verilog import VerilogError, verilog_text
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ROOT / "views" / "verilog"
+BROKEN = Path(__file__).parent / "cases" / "verilog_broken.v"
 
 SLEWS = [0.02, 0.1, 0.33, 0.64, 1.26]
 CONSTRAINT_SLEWS = [0.02, 0.1, 0.64]
@@ -45,7 +54,10 @@ def specify(text):
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    """tmp_path as the project root, with the current folder elsewhere."""
+    monkeypatch.setattr(verilog, "ROOT", tmp_path)
+    (tmp_path / "elsewhere").mkdir()
+    monkeypatch.chdir(tmp_path / "elsewhere")
     return tmp_path
 
 
@@ -74,9 +86,25 @@ def test_reads_only_the_committed_liberty(project):
 
 def test_missing_committed_liberty_raises(project):
     write_liberty(figures(), project / "build/lib/typ/ixf_icg_8.lib")
-    with pytest.raises(VerilogError, match="no typical Liberty views/lib/typ/ixf_icg_8.lib") as error:
+    (project / "views/lib/typ").mkdir(parents=True)
+    expected = f"no typical Liberty {project / 'views/lib/typ/ixf_icg_8.lib'} "
+    with pytest.raises(VerilogError, match=re.escape(expected)) as error:
         verilog_text(icg.circuit(8, "drain-inner"))
     assert "\n" not in str(error.value)
+
+
+def test_missing_committed_folder_raises(project):
+    with pytest.raises(VerilogError, match=re.escape(f"no folder {project / 'views/lib/typ'} ")) as error:
+        verilog_text(icg.circuit(8, "drain-inner"))
+    assert "\n" not in str(error.value)
+
+
+def test_committed_models_from_another_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    circuits = [icg.circuit(8, "drain-inner"), dlh.circuit(4, "drain-inner"), ckmux2.circuit(8, "drain-inner"),
+                tap.circuit()]
+    for circuit in circuits:
+        assert verilog_text(circuit) == (MODELS / f"{circuit.name}.v").read_text(), circuit.name
 
 
 def test_another_liberty_file_when_named(project):
@@ -171,7 +199,7 @@ def test_latch_values_by_arc_type_and_pulse_width(project, step):
         f"(posedge GATE => (Q +: D)) = ({at(0.4, 1, 3, 5)}, {at(0.5, 1, 3, 5)})",
         f"$setuphold(negedge GATE, posedge D, {at(0.3, 1, 1, 3)}, {at(-0.24, 1, 1, 3)})",
         f"$setuphold(negedge GATE, negedge D, {at(0.17, 1, 1, 3)}, {at(-0.13, 1, 1, 3)})",
-        f"$width(posedge GATE, {0.15 + step:.6g})",
+        f"$setup(posedge GATE, negedge GATE, {0.15 + step:.6g})",
     ]
 
 
@@ -205,3 +233,58 @@ def test_latch_without_pulse_width_raises(project):
     write_liberty(changed, project / "views/lib/typ/ixf_dlh_4.lib")
     with pytest.raises(VerilogError, match="min_pulse_width"):
         verilog_text(dlh.circuit(4, "drain-inner"))
+
+
+# the committed models in Yosys, Icarus Verilog and Verilator
+
+# Each tool reads a model with all its warnings on, and the test then allows only the notes below:
+#   yosys      -specify reads the specify block, which Yosys otherwise ignores; Yosys stores each
+#              decimal delay or limit as a string and warns once for each.
+#   iverilog   -g2005 for Verilog without SystemVerilog; -gspecify elaborates the specify block, whose
+#              paths Icarus otherwise drops without checking their ports; -Wall for every warning.
+#              Icarus reads timing checks but does not run them, and warns once for each.
+#   verilator  -Wall for every lint warning. -Wno-fatal lets the run end so that the test judges the
+#              warnings itself: Verilator 5.046 warns SPECIFYIGN on a specify block, which it does not
+#              model, and Debian's 5.032 ignores the block silently and stops on -Wno-SPECIFYIGN.
+LINT = {
+    "yosys": (lambda model: ["yosys", "-q", "-p", f'read_verilog -specify "{model}"'],
+              r".", r"Warning: Replacing floating point parameter \S+ = \S+ with string\.$"),
+    "iverilog": (lambda model: ["iverilog", "-g2005", "-gspecify", "-Wall", "-o", os.devnull, str(model)],
+                 r".", r": warning: Timing checks are not supported\.\s*$"),
+    "verilator": (lambda model: ["verilator", "--lint-only", "-Wall", "-Wno-fatal", str(model)],
+                  r"^%", r"^%Warning-SPECIFYIGN: "),
+}
+
+
+def _lint(tool, model, folder):
+    """The tool's exit status on model, its whole output, and the complaints that no good model draws."""
+    command, complaint, allowed = LINT[tool]
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on PATH")
+    result = subprocess.run(command(model), cwd=folder, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    unexpected = [line for line in output.splitlines()
+                  if re.search(complaint, line) and not re.search(allowed, line)]
+    return result.returncode, output, unexpected
+
+
+@pytest.mark.parametrize("tool", sorted(LINT))
+def test_committed_models_read_in_each_tool(tool, tmp_path):
+    models = sorted(MODELS.glob("*.v"))
+    assert models, f"no models in {MODELS}"
+    faults = []
+    for model in models:
+        status, output, unexpected = _lint(tool, model, tmp_path)
+        if status or unexpected:
+            faults.append(f"{model.name}: exit {status}\n{output}")
+    assert not faults, "\n".join(faults)
+
+
+@pytest.mark.parametrize("tool", sorted(LINT))
+def test_broken_model_fails_in_each_tool(tool, tmp_path):
+    status, output, _ = _lint(tool, BROKEN, tmp_path)
+    lines = BROKEN.read_text().splitlines()
+    (line,) = [number for number, text in enumerate(lines, 1) if "S ? A1 A0;" in text]
+    assert status != 0, output
+    assert f"{BROKEN.name}:{line}:" in output, output
+    assert re.search("syntax error", output, re.I), output

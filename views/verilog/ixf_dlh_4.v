@@ -16,6 +16,7 @@ module ixf_dlh_4 (Q, D, GATE);
     (posedge GATE => (Q +: D)) = (0.251781, 0.258872);
     $setuphold(negedge GATE, posedge D, 0.346342, -0.274199);
     $setuphold(negedge GATE, negedge D, 0.178663, -0.133668);
-    $width(posedge GATE, 0.342147);
+    // minimum high pulse of GATE; $setup, as Yosys reads no $width
+    $setup(posedge GATE, negedge GATE, 0.342147);
   endspecify
 endmodule
