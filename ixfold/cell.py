@@ -8,6 +8,7 @@ from .characterise.liberty import write_liberty
 from .circuits import ckmux2 as ckmux2_circuit, dlh as dlh_circuit, icg as icg_circuit, tap as tap_circuit
 from .layout import ckmux2 as ckmux2_layout, dlh as dlh_layout, icg as icg_layout, tap as tap_layout
 from .layout.stage import STYLES
+from .library import study_name
 from .schematic import write_cdl
 from .verilog import write_verilog
 
@@ -18,11 +19,28 @@ FAMILIES = {
     "tap": (tap_circuit, tap_layout),
 }
 PLANNED = ("dll", "dlhr", "icgte")
-DRAWN_STYLES = ("finger", "drain-inner")
+
+# the latch shares its output stage's end source with the input stack, so it has drain-inner only
+DRAWN_STYLES = {
+    "icg": ("finger", "drain-inner"),
+    "dlh": ("drain-inner",),
+    "ckmux2": ("finger", "drain-inner"),
+}
 
 
 class CellError(ValueError):
     pass
+
+
+def offered():
+    """Each family with its drives and drawn styles, as (family, drives, styles); the tap has neither."""
+    found = []
+    for family, (circuit_module, _) in FAMILIES.items():
+        if family == "tap":
+            found.append((family, (), ()))
+        else:
+            found.append((family, tuple(circuit_module.DRIVES), DRAWN_STYLES[family]))
+    return found
 
 
 def default_drive(family):
@@ -43,11 +61,15 @@ class Cell:
         if family != "tap":
             if style not in STYLES:
                 raise CellError(f"unknown style {style}; known styles: {', '.join(STYLES)}")
-            if style not in DRAWN_STYLES:
+            if not any(style in styles for styles in DRAWN_STYLES.values()):
                 raise CellError(f"style {style} is not built yet")
+            if style not in DRAWN_STYLES[family]:
+                raise CellError(f"{family} draws {', '.join(DRAWN_STYLES[family])} only, not {style}")
         if drive not in circuit_module.DRIVES:
-            offered = ", ".join(str(value) for value in circuit_module.DRIVES)
-            raise CellError(f"{family} offers drives {offered}, not {drive}")
+            drives = ", ".join(str(value) for value in circuit_module.DRIVES)
+            raise CellError(f"{family} offers drives {drives}, not {drive}")
+        if name is None and family != "tap":
+            name = study_name(family, drive, style)
         self.template = template
         self.circuit = circuit_module.circuit(drive, style, name=name)
         self.canvas = layout_module.draw(self.circuit, template)
@@ -95,7 +117,7 @@ class Cell:
         return write_liberty(self.characterise(corner, netlist, folder, jobs), path)
 
     def write_views(self, folder, verilog=True):
-        """GDS, CDL and LEF under folder/gds, cdl and lef, and the Verilog from views/lib under folder/verilog."""
+        """GDS, CDL and LEF under folder/gds, cdl and lef, and the Verilog from the committed Liberty."""
         folder = Path(folder)
         views = [("gds", "gds", self.write_gds), ("cdl", "cdl", self.write_cdl), ("lef", "lef", self.write_lef)]
         if verilog:

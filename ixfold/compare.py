@@ -1,7 +1,5 @@
 """Our cells against the kit composites they replace, each input driven through a kit buffer."""
 
-import re
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -10,10 +8,10 @@ from pathlib import Path
 from . import spice
 from .benches import edges, fmax
 from .cell import Cell, CellError
-from .library import RELEASE
+from .lef import lef_area
+from .library import RELEASE, commit
 from .template import Template, TemplateError
 
-CONFIG = "signoff/cell.toml"
 TEMPLATE = "sg13g2_dh"
 DRIVER = "sg13g2_buf_2"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -153,31 +151,7 @@ def misses(study, ours, kit, corners):
     return found
 
 
-# areas
-
-def lef_area(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"LEF {path} is missing")
-    inside = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
-            break
-        elif inside and words[:1] == ["SIZE"]:
-            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
-            if not match:
-                raise CompareError(f"{path}: cannot read {cell}'s size from {line.strip()!r}")
-            try:
-                return float(match.group(1)) * float(match.group(2))
-            except ValueError:
-                raise CompareError(f"{path}: cannot read {cell}'s size from {line.strip()!r}")
-    raise CompareError(f"{path} gives no SIZE for {cell}")
-
-
-# views and extraction
+# views
 
 def build_views(cells, folder):
     """GDS, CDL and LEF of our cells under folder, drawn by the current generator."""
@@ -187,14 +161,6 @@ def build_views(cells, folder):
             family, drive, style = RELEASE[cell]
             Cell(template, family, drive, style, name=cell).write_views(folder, verilog=False)
     except (TemplateError, CellError, ValueError) as error:
-        raise CompareError(str(error))
-
-
-def extract(cell, kit_cells, views, folder, log_folder):
-    """Our cell from views and the kit cells into folder/CELL.spice."""
-    try:
-        spice.extract(CONFIG, [cell, *kit_cells], log_folder, folder, variables=[("cell", cell), ("views", views)])
-    except spice.SpiceError as error:
         raise CompareError(str(error))
 
 
@@ -408,15 +374,6 @@ def measure_leakage(run, output, cells, corner, extracted, folder, load):
 
 # report
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise CompareError(f"cannot read the git commit: {error}")
-    return head.stdout.strip() + (" (dirty)" if status.stdout.strip() else "")
-
-
 def _format(value, digits):
     return f"{value:.{digits}f}"
 
@@ -540,7 +497,7 @@ def run(cells, corners, out, build, command, jobs=2, progress=print):
     for cell in cells:
         kit_cells = list(dict.fromkeys([name for devices in _devices(cell)[1:] for name in devices] + [DRIVER]))
         progress(f"extracting {cell} and {', '.join(kit_cells)}")
-        extract(cell, kit_cells, views, extracted, build / "signoff" / cell)
+        spice.extract_cell(cell, views, extracted, build / "signoff" / cell, kit_cells=kit_cells)
 
     # the fmax searches go first, as each is a chain of trials
     searches, others = [], []

@@ -1,5 +1,6 @@
 """Abstract LEF views of generated cells and of the double-height site."""
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -157,6 +158,31 @@ def lef_text(cell, pins, site="IxfDoubleSite"):
 
 def write_lef(cell, path, *, pins, site="IxfDoubleSite"):
     return _write(path, lef_text(cell, pins, site))
+
+
+# Area of a macro
+
+def lef_area(path, cell):
+    """Area in um² of cell's SIZE in a LEF file, ours or the kit's."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"LEF {path} is missing")
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
+            if not match:
+                raise LefError(f"{path}: cannot read {cell}'s size from {line.strip()!r}")
+            try:
+                return float(match.group(1)) * float(match.group(2))
+            except ValueError:
+                raise LefError(f"{path}: cannot read {cell}'s size from {line.strip()!r}")
+    raise LefError(f"{path} gives no SIZE for {cell}")
 
 
 # Input checks

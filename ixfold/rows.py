@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import compare
+from .library import RevisionError, commit
 
 SCRIPT = Path(__file__).resolve().parent.parent / "block" / "rows.tcl"
 KIT_SITE = "CoreSite"
@@ -124,8 +124,8 @@ def main(argv=None):
     try:
         dbu, rows, placed = parse(read_database(args.odb))
         found = check(rows, placed)
-        text = report(found, dbu, command, compare.commit())
-    except (RowsError, compare.CompareError, OSError) as error:
+        text = report(found, dbu, command, commit())
+    except (RowsError, RevisionError, OSError) as error:
         print(f"rows: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

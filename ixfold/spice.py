@@ -1,4 +1,4 @@
-"""Our own ngspice runs: corners, model header, run folders and the log reader."""
+"""Our own ngspice runs: corners, model header, run folders and the log reader; and signoff extract."""
 
 import math
 import os
@@ -12,7 +12,22 @@ KIT = "ihp-sg13g2"
 MODELS = f"{KIT}/libs.tech/ngspice/models"
 OSDI = f"{KIT}/libs.tech/ngspice/osdi"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib",
+               "cornerDIO.lib", "sg13g2_bondpad.lib")
 SEED = 1
+
+# kit files that extraction and our runs read, below the kit's folder
+KIT_FILES = (
+    *(f"libs.tech/ngspice/models/{name}" for name in MODEL_FILES),
+    *(f"libs.tech/ngspice/osdi/{name}" for name in OSDI_FILES),
+    "libs.tech/magic/ihp-sg13g2.tech",
+    "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+)
+
+# serves signoff extract for a drawn cell that no sign-off configuration lists, and for kit cells
+ONE_CELL = Path(__file__).resolve().parent / "signoff" / "cell.toml"
 
 # figures the kit's Liberty uses, as shares of the swing
 DELAY_THRESHOLD = 0.5
@@ -64,6 +79,22 @@ def kit_root():
     if not (path / KIT).is_dir():
         raise SpiceError(f"no {KIT} kit under PDK_ROOT ({root})")
     return path
+
+
+def check_kit():
+    """The kit's folder, once every file that extraction and our runs read is there."""
+    kit = kit_root() / KIT
+    missing = [name for name in KIT_FILES if not (kit / name).is_file()]
+    if missing:
+        more = f" and {len(missing) - 1} more of its files" if len(missing) > 1 else ""
+        raise SpiceError(f"the kit under PDK_ROOT ({kit}) has no {missing[0]}{more}")
+    return kit
+
+
+def check_tools(*names):
+    for name in names:
+        if shutil.which(name) is None:
+            raise SpiceError(f"{name} is not on PATH")
 
 
 def model_header(corner):
@@ -311,17 +342,23 @@ class Session:
 
 def extract(config, cells, logs, folder, jobs=2, variables=()):
     """signoff extract of cells into folder/CELL.spice, its logs in logs; returns the netlists."""
-    if shutil.which("signoff") is None:
-        raise SpiceError("signoff is not on PATH")
+    check_tools("signoff")
     command = ["signoff", "extract", str(config), *cells, "-j", str(jobs), "--out", str(logs), "--to", str(folder)]
     for name, value in variables:
         command += ["-D", f"{name}={value}"]
     process = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     said = (process.stdout + process.stderr).strip().splitlines()
+    kept = f"logs in {Path(logs).absolute()}"
     if process.returncode != 0:
-        raise SpiceError(f"signoff extract failed: {said[-1] if said else 'no output'}")
+        raise SpiceError(f"signoff extract failed: {said[-1] if said else 'no output'} ({kept})")
     netlists = {cell: Path(folder) / f"{cell}.spice" for cell in cells}
     for cell, netlist in netlists.items():
         if not netlist.is_file():
-            raise SpiceError(f"signoff extract wrote no netlist for {cell}")
+            raise SpiceError(f"signoff extract wrote no netlist for {cell} ({kept})")
     return netlists
+
+
+def extract_cell(cell, views, folder, logs, jobs=2, kit_cells=()):
+    """Our cell as drawn under views/gds and views/cdl, and any kit cells, by signoff extract of ONE_CELL."""
+    variables = [("cell", cell), ("views", Path(views).absolute())]
+    return extract(ONE_CELL, [cell, *kit_cells], logs, folder, jobs, variables)

@@ -9,6 +9,7 @@ from click.testing import CliRunner
 from ixfold import compare, spice
 from ixfold.benches import edges, fmax
 from ixfold.cli import main
+from ixfold.lef import LefError, lef_area
 
 CASES = Path(__file__).parent / "cases"
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -214,14 +215,14 @@ def test_reference_rows_must_match_the_study():
 
 def test_lef_area():
     lef = CASES / "compare_two_cells.lef"
-    assert compare.lef_area(lef, "cell_a") == pytest.approx(1.44 * 3.78)
-    assert compare.lef_area(lef, "cell_b") == pytest.approx(2.4 * 7.56)
-    with pytest.raises(compare.CompareError, match="cannot read"):
-        compare.lef_area(lef, "cell_garbled")
-    with pytest.raises(compare.CompareError, match="no SIZE for nokit"):
-        compare.lef_area(lef, "nokit")
-    with pytest.raises(compare.CompareError, match="is missing"):
-        compare.lef_area(CASES / "nokit.lef", "cell_a")
+    assert lef_area(lef, "cell_a") == pytest.approx(1.44 * 3.78)
+    assert lef_area(lef, "cell_b") == pytest.approx(2.4 * 7.56)
+    with pytest.raises(LefError, match="cannot read"):
+        lef_area(lef, "cell_garbled")
+    with pytest.raises(LefError, match="no SIZE for nokit"):
+        lef_area(lef, "nokit")
+    with pytest.raises(LefError, match="is missing"):
+        lef_area(CASES / "nokit.lef", "cell_a")
 
 
 # decks
@@ -499,7 +500,7 @@ def _fake_build(tmp_path, monkeypatch, netlists):
         for cell in cells:
             (Path(folder) / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 8.16 BY 7.56 ;\nEND {cell}\n")
 
-    def extract(cell, kit_cells, views, folder, log_folder):
+    def extract_cell(cell, views, folder, logs, jobs=2, kit_cells=()):
         Path(folder).mkdir(parents=True, exist_ok=True)
         if cell in netlists:
             shutil.copy(netlists[cell], Path(folder) / f"{cell}.spice")
@@ -507,7 +508,7 @@ def _fake_build(tmp_path, monkeypatch, netlists):
             _kit_cell(name, folder)
 
     monkeypatch.setattr(compare, "build_views", build_views)
-    monkeypatch.setattr(compare, "extract", extract)
+    monkeypatch.setattr(spice, "extract_cell", extract_cell)
 
 
 def test_command_writes_one_table_per_cell(tmp_path, monkeypatch):
@@ -571,5 +572,6 @@ def test_unknown_template_fails(tmp_path, monkeypatch):
 
 def test_missing_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(compare.CompareError, match="signoff is not on PATH"):
-        compare.extract("ixf_icg_8", [compare.DRIVER], tmp_path / "views", tmp_path / "extracted", tmp_path / "log")
+    with pytest.raises(spice.SpiceError, match="signoff is not on PATH"):
+        spice.extract_cell("ixf_icg_8", tmp_path / "views", tmp_path / "extracted", tmp_path / "log",
+                           kit_cells=[compare.DRIVER])

@@ -4,13 +4,55 @@ from pathlib import Path
 import pytest
 
 from ixfold.library import CONFIGS, RELEASE
+from ixfold.spice import ONE_CELL
 
-SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF = ROOT / "signoff"
 SITE_VIEWS = {"ixfold_site"}
+
+# keys that change what signoff extract writes, by table
+EXTRACTION = {None: ("kind", "kit"), "library": ("parasitics", "extracted", "mag_path"), "spice": None}
 
 
 def _config(name):
     return tomllib.loads((SIGNOFF / f"{name}.toml").read_text())
+
+
+def _with_includes(path):
+    """A configuration with its included files' keys added, as signoff reads it from the project's root."""
+    config = tomllib.loads(Path(path).read_text())
+    for included in [config["include"]] if "include" in config else []:
+        for key, value in _with_includes(ROOT / included).items():
+            config.setdefault(key, value)
+    return config
+
+
+def extraction_settings(config):
+    settings = {}
+    for table, keys in EXTRACTION.items():
+        values = config if table is None else config.get(table, {})
+        for key in keys if keys is not None else sorted(values):
+            settings[(table, key)] = values.get(key)
+    return settings
+
+
+def test_one_cell_extracts_as_central_does():
+    ours, central = _with_includes(ONE_CELL), _with_includes(SIGNOFF / "central.toml")
+    assert extraction_settings(ours) == extraction_settings(central)
+    assert extraction_settings(ours)[(None, "kit")] == "ihp-sg13g2"
+
+
+def test_differing_extraction_setting_is_found():
+    central = _with_includes(SIGNOFF / "central.toml")
+    changed = {**central, "library": {**central["library"], "parasitics": "rc"}}
+    assert extraction_settings(changed) != extraction_settings(central)
+
+
+def test_one_cell_is_package_data_only():
+    assert ONE_CELL.is_file()
+    assert ONE_CELL.is_relative_to(ROOT / "ixfold")
+    copies = [path for path in ROOT.rglob("cell.toml") if "build" not in path.relative_to(ROOT).parts]
+    assert copies == [ONE_CELL]
 
 
 def _rebuilt_cells(config):

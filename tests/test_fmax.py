@@ -10,7 +10,6 @@ from ixfold.benches import edges, fmax, glitch
 from ixfold.benches.__main__ import main
 from ixfold.library import RELEASE
 
-ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 TYP = spice.corner("typ")
 VDD = TYP.vdd
@@ -358,13 +357,12 @@ REAL_CELLS = ["ixf_icg_8", "ixf_dlh_4"]
 
 @pytest.fixture(scope="module", params=REAL_CELLS)
 def extracted(request, tmp_path_factory):
-    """A cell as the current generator draws it, extracted through signoff/cell.toml."""
+    """A cell as the current generator draws it, extracted through the package's cell.toml."""
     cell = request.param
     family, drive, style = RELEASE[cell]
     folder = tmp_path_factory.mktemp(cell)
     Cell(Template.load("sg13g2_dh"), family, drive, style, name=cell).write_views(folder / "views", verilog=False)
-    netlists = spice.extract(ROOT / "signoff" / "cell.toml", [cell], folder / "signoff", folder / "extracted",
-                             variables=[("cell", cell), ("views", folder / "views")])
+    netlists = spice.extract_cell(cell, folder / "views", folder / "extracted", folder / "signoff")
     return cell, netlists[cell]
 
 

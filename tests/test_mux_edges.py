@@ -6,7 +6,6 @@ import pytest
 from ixfold import Template, ckmux2, spice
 from ixfold.benches import edges
 
-ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 STAND_IN = CASES / "compare_switch_as_ckmux8.spice"
 TYP = spice.corner("typ")
@@ -93,11 +92,10 @@ STEP = 2e-12
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """The clock mux as the current generator draws it, extracted through signoff/cell.toml."""
+    """The clock mux as the current generator draws it, extracted through the package's cell.toml."""
     folder = tmp_path_factory.mktemp("mux")
     ckmux2(Template.load("sg13g2_dh"), 8).write_views(folder / "views", verilog=False)
-    netlists = spice.extract(ROOT / "signoff" / "cell.toml", [CELL], folder / "signoff", folder / "extracted",
-                             variables=[("cell", CELL), ("views", folder / "views")])
+    netlists = spice.extract_cell(CELL, folder / "views", folder / "extracted", folder / "signoff")
     return netlists[CELL]
 
 

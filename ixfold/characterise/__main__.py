@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from .. import spice
-from ..compare import CompareError, lef_area
+from ..lef import LefError, lef_area
 from ..library import RELEASE
 from . import engine
 from .trials import CharacteriseError
@@ -52,7 +52,7 @@ def main(argv=None):
         result = engine.characterise(args.cell, family, drive, args.corner, netlist, folder,
                                      jobs=args.jobs or os.cpu_count(), area=area,
                                      progress=lambda text: print(f"{args.cell} {args.corner}: {text}", flush=True))
-    except (CharacteriseError, CompareError, spice.SpiceError) as error:
+    except (CharacteriseError, LefError, spice.SpiceError) as error:
         print(f"characterise {args.cell}: {error}", file=sys.stderr)
         return 1
 

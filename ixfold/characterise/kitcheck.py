@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import compare, spice
-from ..library import CONFIGS, RELEASE
+from .. import spice
+from ..library import CONFIGS, RELEASE, RevisionError, commit
 from . import engine, recipes
 from .recipes import CONSTRAINT_SLEWS, ENERGY_PIN_SLEW, ENERGY_SLEWS, LOAD_SHARES, PIN_SLEW, RATED_SHARE, SLEWS
 from .trials import CharacteriseError
@@ -29,6 +29,9 @@ MISS = 0.10
 # delays at the third slew of our grid (0.2 ns) and the rated load, constraints and the pulse at the fastest slew
 DELAY_SLEW = SLEWS[2]
 CONSTRAINT_SLEW = CONSTRAINT_SLEWS[0]
+
+# the extraction configuration as the report names it, from the project's root
+ONE_CELL = spice.ONE_CELL.relative_to(spice.ONE_CELL.parents[2]).as_posix()
 
 
 @dataclass(frozen=True)
@@ -449,7 +452,7 @@ def report(command, revision, checks, kit, ours, cpu):
         "",
         f"Made by `{command}` at commit {revision}.",
         "",
-        f"Each kit cell was extracted by `signoff extract {compare.CONFIG}` and characterised by the jobs that "
+        f"Each kit cell was extracted by `signoff extract {ONE_CELL}` and characterised by the jobs that "
         "make our Liberty, at the rated load of N x 20 fF, with a straight input ramp, delays from 50% to 50% and "
         "the constraint trial rules of doc/characterisation.rst. The delay arcs ran whole, 5 slews by 5 loads, "
         "because the latch's searches take their nominal delays from those tables. The input energy run of a pin "
@@ -510,9 +513,9 @@ def main(argv=None):
     given = sys.argv[1:] if argv is None else argv
     command = " ".join(["python3 -m ixfold.characterise.kitcheck", *given])
     try:
-        revision = compare.commit()
+        revision = commit()
         extracted = BUILD / "extracted"
-        spice.extract(compare.CONFIG, sorted({check.cell for check in CHECKS}), BUILD / "signoff_kit", extracted)
+        spice.extract(spice.ONE_CELL, sorted({check.cell for check in CHECKS}), BUILD / "signoff_kit", extracted)
         start = engine.cpu_seconds()
         libraries = {corner: kit_library(corner) for corner in sorted({check.corner for check in CHECKS})}
         kit = [kit_figures(libraries[check.corner], check) for check in CHECKS]
@@ -521,7 +524,7 @@ def main(argv=None):
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
-    except (CharacteriseError, compare.CompareError, spice.SpiceError, OSError) as error:
+    except (CharacteriseError, RevisionError, spice.SpiceError, OSError) as error:
         print(f"kitcheck: {error}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -1,4 +1,5 @@
-"""Liberty libraries: one whole library per cell and corner, and a reader for our own files."""
+"""Liberty libraries: one whole library per cell and corner, one merged library per corner for users, and a
+reader for our own files."""
 
 import math
 import os
@@ -93,6 +94,10 @@ def library_name(characterised):
     return f"ixfold_{characterised.cell}_{corner_tag(characterised.corner)}"
 
 
+def merged_name(corner):
+    return f"ixfold_{corner_tag(corner)}"
+
+
 def number(value):
     if value is None or isinstance(value, bool) or not math.isfinite(value):
         raise LibertyError(f"{value!r} is not a finite number")
@@ -178,23 +183,24 @@ def _tables(characterised):
     return found
 
 
-def _templates(characterised):
+def _templates(cells):
     """One template per kind and shape, indexed as the first table that uses it; each table repeats its own."""
     lines = []
     seen = set()
-    for kind, table in _tables(characterised):
-        name = _template(kind, table)
-        if name in seen:
-            continue
-        seen.add(name)
-        group, first, second = VARIABLES[kind]
-        lines += [f"{group} ({name}) {{", f"  variable_1 : {first};"]
-        if second and table.index_2 is not None:
-            lines.append(f"  variable_2 : {second};")
-        lines.append(f'  index_1 ("{_numbers(table.index_1)}");')
-        if second and table.index_2 is not None:
-            lines.append(f'  index_2 ("{_numbers(table.index_2)}");')
-        lines.append("}")
+    for characterised in cells:
+        for kind, table in _tables(characterised):
+            name = _template(kind, table)
+            if name in seen:
+                continue
+            seen.add(name)
+            group, first, second = VARIABLES[kind]
+            lines += [f"{group} ({name}) {{", f"  variable_1 : {first};"]
+            if second and table.index_2 is not None:
+                lines.append(f"  variable_2 : {second};")
+            lines.append(f'  index_1 ("{_numbers(table.index_1)}");')
+            if second and table.index_2 is not None:
+                lines.append(f'  index_2 ("{_numbers(table.index_2)}");')
+            lines.append("}")
     return lines
 
 
@@ -308,21 +314,22 @@ def _cell(characterised):
     return [f"cell ({name}) {{", *_indent(lines), "}"]
 
 
-def liberty_text(characterised):
-    corner = characterised.corner
-    name = library_name(characterised)
-    cell = _cell(characterised)
+def _library(name, first_line, cells):
+    """A whole library of cells, all characterised at one corner."""
+    corner = cells[0].corner
+    if any(characterised.corner != corner for characterised in cells):
+        raise LibertyError(f"{name}: cells of more than one corner")
     lines = [
-        FIRST_LINE.format(cell=characterised.cell, corner=corner.name),
+        first_line,
         f"library ({name}) {{",
         HEADER.rstrip("\n"),
         "  nom_process : 1;",
         f"  nom_temperature : {number(corner.temperature)};",
         f"  nom_voltage : {number(corner.vdd)};",
     ]
-    slew = max_slew(characterised)
-    if slew is not None:
-        lines.append(f"  default_max_transition : {number(slew)};")
+    slews = [slew for slew in map(max_slew, cells) if slew is not None]
+    if slews:
+        lines.append(f"  default_max_transition : {number(max(slews))};")
     lines += [
         f"  operating_conditions ({name}) {{",
         "    process : 1;",
@@ -330,22 +337,47 @@ def liberty_text(characterised):
         f"    voltage : {number(corner.vdd)};",
         "  }",
         f"  default_operating_conditions : {name};",
-        *_indent(_templates(characterised)),
-        *_indent(cell),
-        "}",
+        *_indent(_templates(cells)),
     ]
+    for characterised in cells:
+        lines += _indent(_cell(characterised))
+    lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_liberty(characterised, path):
+def liberty_text(characterised):
+    first_line = FIRST_LINE.format(cell=characterised.cell, corner=characterised.corner.name)
+    return _library(library_name(characterised), first_line, [characterised])
+
+
+def merged_text(cells):
+    """One library of several cells at one corner, with the header of the per-cell files."""
+    if not cells:
+        raise LibertyError("a merged library needs at least one cell")
+    names = [characterised.cell for characterised in cells]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise LibertyError(f"cells listed twice in a merged library: {', '.join(twice)}")
+    first_line = FIRST_LINE.format(cell=", ".join(names), corner=cells[0].corner.name)
+    return _library(merged_name(cells[0].corner), first_line, cells)
+
+
+def _write(text, path):
     """Write the whole file next to its place first, so that a failed run leaves no part of one."""
-    text = liberty_text(characterised)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     os.replace(partial, path)
     return path
+
+
+def write_liberty(characterised, path):
+    return _write(liberty_text(characterised), path)
+
+
+def write_merged_liberty(cells, path):
+    return _write(merged_text(cells), path)
 
 
 # Reader for the files written above
