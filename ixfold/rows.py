@@ -80,16 +80,17 @@ def check(rows, placed):
     return found
 
 
-def report(found, dbu, command, revision):
+def report(found, dbu, command, revision, block="central"):
     lines = [
-        "# Double-height instances of block/central",
+        f"# Double-height instances of block/{block}",
         "",
         f"Made by `{command}` at commit {revision}.",
         "",
         "The kit rows of the routed database are 3.78 um high and alternate R0 and MX from the lowest one, so "
         "VDD is shared by rows 0 and 1, 2 and 3, and so on. A double-height cell must start on such an even "
-        "row, whose orientation is R0. The table lists every instance whose master is two kit rows high, from "
-        "the placed and routed database.",
+        "row, whose orientation is R0. The instance itself may stand in R0 or MX, both legal because its "
+        "rails are symmetric. The table lists every instance whose master is two kit rows high, from the "
+        "placed and routed database.",
         "",
         "| instance | master | x (um) | y (um) | first row | orientation | even pair |",
         "|---|---|---|---|---|---|---|",
@@ -119,12 +120,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ixfold.rows")
     parser.add_argument("odb")
     parser.add_argument("--out", default="reports/central_rows.md")
+    parser.add_argument("--block", help="block name for the title (default: the design folder of the database)")
     args = parser.parse_args(argv)
+    block = args.block or Path(args.odb).resolve().parent.parent.name
     command = " ".join(["python3 -m ixfold.rows", *(sys.argv[1:] if argv is None else argv)])
     try:
         dbu, rows, placed = parse(read_database(args.odb))
         found = check(rows, placed)
-        text = report(found, dbu, command, commit())
+        text = report(found, dbu, command, commit(), block)
     except (RowsError, RevisionError, OSError) as error:
         print(f"rows: {error}", file=sys.stderr)
         return 1

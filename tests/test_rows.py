@@ -83,3 +83,10 @@ def test_report_marks_the_odd_instance():
     text = rows.report(rows.check(found_rows, placed), dbu, "python3 -m ixfold.rows x.odb", "abc1234")
     assert "| lockup | ixf_dlh_4 | 61.92 | 52.92 | 9 | R0 | no |" in text
     assert text.rstrip().endswith("18 instances, 1 off an even row pair.")
+
+
+def test_report_is_titled_with_its_block():
+    dbu, found_rows, placed = rows.parse(RECORDED)
+    text = rows.report(rows.check(found_rows, placed), dbu, "python3 -m ixfold.rows x.odb", "abc1234", "gcd")
+    assert text.startswith("# Double-height instances of block/gcd\n")
+    assert "R0 or MX" in text

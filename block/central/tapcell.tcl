@@ -1,30 +1,8 @@
-# The platform's row cut, ixf_tap_dh at both ends of every double-height row, and the clock mux and
-# the latch fixed under the two TopMetal1 stripes of the stock grid, so that its via stacks land
-# on their rails.
-cut_rows
+# The flow's tap script, then the clock mux and the latch fixed under the two TopMetal1 stripes of the
+# stock grid, so that its via stacks land on their rails.
+source $::env(IXFOLD_ROOT)/flow/tapcell.tcl
 
 set block [ord::get_db_block]
-set master [[ord::get_db] findMaster ixf_tap_dh]
-if {$master eq "NULL"} {
-  error "ixf_tap_dh is not among the LEF masters"
-}
-set count 0
-foreach row [$block getRows] {
-  if {[[$row getSite] getName] ne "IxfDoubleSite"} {
-    continue
-  }
-  set box [$row getBBox]
-  foreach x [list [$box xMin] [expr {[$box xMax] - [$master getWidth]}]] {
-    set inst [odb::dbInst_create $block $master "ixf_tap_[incr count]"]
-    $inst setOrient [$row getOrient]
-    $inst setLocation $x [$box yMin]
-    $inst setPlacementStatus FIRM
-  }
-}
-if {$count == 0} {
-  error "no IxfDoubleSite row to place ixf_tap_dh in"
-}
-puts "placed $count ixf_tap_dh"
 
 # The grid's stripes run 13.6 um and 51.4 um in from the core's left edge, 2.2 um wide.
 set core [$block getCoreArea]
