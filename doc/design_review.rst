@@ -307,6 +307,30 @@ this project that covers it.
        sharp edge at either end of the range close within the step limit.
        reports/kit_check.md runs sg13g2_dlhq_1 at typ and slow beside the
        kit's tables, each search closing within 300 analyses.
+   * - D2
+     - medium
+     - With the default CTS settings TritonCTS put a buffer level under each
+       gated net, so a drive-8 clock gate drove two buffers; clustering and
+       buffer-list settings did not remove it, and ``set_cts_config
+       -skip_nets`` skips a net whatever its load.
+     - flow/cts.tcl, run through PRE_CTS_TCL, skips only the nets on our
+       clock gates' GCLK pins whose sink pin capacitance and half-perimeter
+       wire estimate stay within the rated load of N x 20 fF. A net over
+       that keeps its tree.
+     - ``tests/test_flow.py::test_cts_keeps_the_tree_of_a_net_over_its_rated_load``
+       places 4 and 60 flip-flops behind two ixf_icg_8 and expects only the
+       first net skipped, with cases just past the rating on pins and on
+       wire; a sink without Liberty fails. reports/blocks.md puts no buffer
+       under either gated net of gcd, against 5 under each sg13g2_lgcp_1.
+   * - D3
+     - medium
+     - The CI budget left out the gcd sign-off, the kit-gate reference
+       blocks and the longer fmax walks, and came to about 72 minutes.
+     - The reference block is built by ``make reference`` outside CI and only
+       its figures are committed; gcd.toml lists two cells; CI prints each
+       step's wall time.
+     - ``make check`` prints each step's wall time, and the README gives a
+       whole run's time on 2 cores with JOBS=2 and NUM_CORES=2.
    * - D4
      - low
      - A clock mux with three stages at drive 4 gives X = S ? not A1 : not A0,

@@ -1,4 +1,4 @@
-"""Command line: ixfold cell, ixfold build, ixfold lib, ixfold compare."""
+"""Command line: ixfold cell, ixfold build, ixfold lib, ixfold compare, ixfold area."""
 
 import os
 import re
@@ -10,6 +10,7 @@ from pathlib import Path
 
 import click
 
+from . import accounting
 from . import compare as study
 from . import lef as lef_writer
 from .cell import PLANNED, Cell, CellError, default_drive, offered
@@ -378,6 +379,21 @@ def compare(cells, corners, out, build_dir, jobs):
             where = f" at {corner}" if corner else ""
             click.echo(f"miss: {cell} {figure.heading}{where}: {ours:.{figure.digits}f} against "
                        f"{kit:.{figure.digits}f}")
+
+
+@main.command()
+def area():
+    """Print the paper's area accounting and our stage's bands.
+
+    The accounting stands beside the paper's figures for comparison, never as a pass mark. The
+    stage's bands are predicted from the rule table for the clock gate at drives 4, 8 and 16.
+    """
+    try:
+        lines = [*accounting.paper_lines(), "", *accounting.stage_lines()]
+    except accounting.AccountingError as error:
+        raise click.ClickException(str(error))
+    for line in lines:
+        click.echo(line)
 
 
 if __name__ == "__main__":

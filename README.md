@@ -85,9 +85,9 @@ The same run gives an fmax of 2883 MHz at typ and 1930 MHz at slow. reports/comp
 
 The same generator draws ixf_ckmux2_4 with four output fingers and the same two inverters, in 11 sites against its bound of 9 (32.66 um²), because the upper half does not narrow with drive. It is not in a sign-off configuration yet.
 
-## The routed block
+## The routed blocks
 
-block/central is a small clock-gated register design that ORFS places and routes on the ihp-sg13g2 platform with the platform's own power grid. `make block` builds it in build/block/central and leaves 6_final.odb and 6_final.gds there, which the `[routed]` table of signoff/central.toml names.
+block/central is a small clock-gated register design that ORFS places and routes on the ihp-sg13g2 platform with the platform's own power grid. `make block` builds it in build/block/central and leaves 6_final.odb and 6_final.gds in build/block/central/results/ihp-sg13g2/central/base, which the `[routed]` table of signoff/central.toml names.
 
 | part | what it does |
 |---|---|
@@ -95,29 +95,54 @@ block/central is a small clock-gated register design that ORFS places and routes
 | gate_a (ixf_icg_8) | gates bank a, eight sg13g2_dfrbpq_1 instantiated by name |
 | gate_b_0 (ixf_icg_8) | gates bank b, an eight-bit shift register with an enable, inferred by Yosys's clockgate pass from our Liberty |
 | lockup (ixf_dlh_4) | passes bank a's last bit to bank b while the clock is low |
-| ixf_tap_1 to ixf_tap_14 (ixf_tap_dh) | ties at both ends of every double-height row |
+| ixf_tap_1 and on (ixf_tap_dh) | ties at both ends of every double-height row |
 
-The clock mux and the latch are fixed under the grid's two TopMetal1 stripes, so its Metal1-to-TopMetal1 via stacks land on their rails. reports/central_rows.md lists every double-height instance of the routed database with its first kit row, all of them on an even row pair, and `make block` fails if one is not.
+The clock mux and the latch are fixed under the grid's two TopMetal1 stripes, so its Metal1-to-TopMetal1 via stacks land on their rails. `make block` also lists every double-height instance of the routed database with its first kit row in build/block/central/rows.md, and fails if one is off an even row pair. A double-height instance may stand in R0 or MX, both legal because its rails are symmetric.
+
+block/gcd is a design that nobody here wrote: ORFS's own gcd, read in place from $FLOW_HOME/designs/src/gcd with its own SDC. Yosys's clockgate pass turns its two enabled 16-bit registers into two ixf_icg_8 over 32 flip-flops. `signoff run signoff/gcd.toml` signs off the two cells it uses and its routed database.
 
 ### Using the cells in your own ORFS design
 
-We add the cells to a design in the same way in block/central/config.mk:
+A design takes our cells through three files in flow/, the same ones that block/central and block/gcd use. block/gcd/config.mk is the worked example:
 
-| variable | value |
+```make
+export IXFOLD_CELLS = ixf_tap_dh ixf_icg_8
+include /path/to/ixfold/flow/ixfold.mk
+```
+
+| file | what it does |
 |---|---|
-| ADDITIONAL_LEFS | build/lef/ixfold_site.lef first, then build/lef/CELL.lef for each cell |
-| ADDITIONAL_LIBS | views/lib/typ/CELL.lib for each cell that has outputs |
-| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | the same files from views/lib/typ and views/lib/slow; the ihp-sg13g2 platform builds its Liberty lists from these and not from ADDITIONAL_LIBS |
-| ADDITIONAL_GDS | build/gds/CELL.gds for each cell |
-| ADDITIONAL_SITES | IxfDoubleSite, so that the floorplan makes double-height rows on every even pair of kit rows |
-| TAPCELL_TCL | a script that places ixf_tap_dh, such as block/central/tapcell.tcl (the platform's own places no ties) |
-| OR_SEED, NUM_CORES | a fixed seed for detailed routing, and the cores to use |
+| flow/ixfold.mk | sets ADDITIONAL_LEFS, ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_GDS and ADDITIONAL_SITES with absolute paths for the cells in IXFOLD_CELLS, adds the clock muxes and latches to DONT_USE_CELLS so that synthesis never maps data logic onto them (instances by name still place), and sets TAPCELL_TCL and PRE_CTS_TCL; an unknown cell stops make with one line |
+| flow/clockgate.tcl | a Yosys script, run before ORFS, that reads the RTL, takes the top module from IXFOLD_TOP and runs the clockgate pass with our clock gate's Liberty; ORFS's own synthesis script has no such pass |
+| flow/tapcell.tcl | places ixf_tap_dh at both ends of every double-height row of any design |
+| flow/cts.tcl | lets a clock gate drive its own flip-flops, see below |
 
-Yosys infers our clock gate when the clockgate pass is given our Liberty (`clockgate -liberty views/lib/typ/ixf_icg_8.lib`). ORFS's synthesis script does not run that pass, so block/central/gate.tcl runs it on the RTL first, and ORFS synthesises the result. The SDC must not let two clocks reach the same net, because OpenROAD's CTS stops with CTS-0114 when they do, so block/central/constraint.sdc defines the muxed clock at the mux's output and a generated clock at each clock gate's output.
+The GDS comes from build/gds, so run `make cells` in the Ixfold checkout first. These two commands build gcd and sign it off:
+
+```sh
+make block BLOCK=gcd
+make gcd
+```
+
+With ORFS's default CTS settings TritonCTS puts a buffer level under every gated net, so a drive-8 clock gate drives two buffers and costs more power than the kit's sg13g2_lgcp_1. flow/cts.tcl therefore adds up, for each net on the GCLK pin of one of our clock gates, its sinks' pin capacitance and a half-perimeter estimate of its wire, and passes the nets within the gate's rated load of N x 20 fF to `set_cts_config -skip_nets`. A net over its rated load keeps its tree. The root tree then ends at the clock gate's CLK pin, so the gate's own delay adds to the latency of the gated flip-flops and shows as skew against the ungated ones. We accept that because in gcd it is smaller than the skew of the buffered tree. reports/blocks.md (`python3 -m ixfold.blocks`) sets gcd beside the same design built with sg13g2_lgcp_1 forced into the clockgate pass (`make reference`, built outside CI):
+
+| figure | gcd with ixf_icg_8 | gcd with sg13g2_lgcp_1 |
+|---|---|---|
+| buffers under the gated nets | 0 | 10 |
+| worst setup slack (ns) | 0.126 | 0.153 |
+| worst hold slack (ns) | 0.314 | 0.321 |
+| clock skew (ps) | 32.6 | 40.6 |
+| skew, gated against ungated (ps) | 32.6 | 40.6 |
+| total power (uW) | 1421.8 | 1710.7 |
+| clock power (uW) | 386.8 | 672.4 |
+
+These figures are from reports/blocks.md at commit 611272a. Our block draws 43% less clock power with no buffer under its clock gates, and its setup and hold slack are slightly lower, which signoff/pending lists.
+
+The SDC must not let two clocks reach the same net, because OpenROAD's CTS stops with CTS-0114 when they do, so block/central/constraint.sdc defines the muxed clock at the mux's output and a generated clock at each clock gate's output.
 
 ## Characterisation
 
-`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, views/lib/CORNER/CELL.lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make lib` gave these figures, for the clock gate at commit ab52fc6, for the clock mux at commit ba9dbc4 and for the latch at commit cc47947 (the later runs left the clock gate's Liberty unchanged), delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
+`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, build/lib/CORNER/CELL.lib, which `make views` copies into views/lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make lib` gave these figures, for the clock gate at commit ab52fc6, for the clock mux at commit ba9dbc4 and for the latch at commit cc47947 (the later runs left the clock gate's Liberty unchanged), delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
 
 | cell | corner | analyses | delays, rise / fall (ps) | constraints (ps) |
 |---|---|---|---|---|
@@ -142,7 +167,7 @@ The fmax search assumes nothing about frequencies it has not tried, because the 
 
 ## Status
 
-Built and signed off in signoff/central.toml are ixf_tap_dh, ixf_icg_8, ixf_dlh_4 and ixf_ckmux2_8: layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches, all four planted faults and the routed block. The other cells of the release, the full configuration with its block and the style study are not built. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
+Built and signed off in signoff/central.toml are ixf_tap_dh, ixf_icg_8, ixf_dlh_4 and ixf_ckmux2_8: layout, CDL, LEF, Liberty at typ and slow, Verilog with delays, the edge, glitch and fmax benches, all four planted faults and the routed block. signoff/gcd.toml signs off ORFS's gcd with ixf_icg_8. The other cells of the release, the full configuration with its block and most of the style study are not built, and the finger and tap-split styles are study styles, not release ones. Each of these stands as a row in signoff/pending with its reason, and `make check` prints that list.
 
 ## Set-up
 
@@ -151,37 +176,51 @@ These two commands do all set-up on a fresh machine that has the tools below:
 | command | what it does |
 |---|---|
 | `make install cells` | installs the package with its test extra, then builds the central configuration's cells into build/gds, build/cdl, build/lef and build/verilog |
-| `make install check` | installs, runs the unit tests, builds and characterises the cells, places and routes block/central, runs `signoff run signoff/central.toml` and prints the pending list |
+| `make install check` | installs, runs the unit tests, builds and characterises the cells, places and routes block/central, runs `signoff run signoff/central.toml`, then routes and signs off block/gcd, and prints the pending list |
 
-The package needs Python 3.11 and installs gdstk (the layout writer), klayout, click and numpy. We pin no versions, so which versions pip installs is up to pip. The project also needs these tools on the machine:
+The package needs Python 3.11 and installs gdstk (the layout writer), klayout, click and numpy. We pin no versions, so which versions pip installs is up to pip. CI installs the package into a virtual environment of its own. The project also needs these tools on the machine:
 
 | tool | used for |
 |---|---|
-| `signoff` | sign-off: DRC, LVS, extraction, LEF, abutment, logic and rebuilt views |
+| `signoff` | the project's sign-off command, installed and tested on the machine: DRC, LVS, extraction, LEF, abutment, logic, Liberty, arcs, benches against the specification and rebuilt views |
 | KLayout | the kit's DRC deck and reading the kit's LEF and GDS |
 | Magic, Netgen | extraction and LVS inside `signoff` |
 | ngspice | characterisation and benches |
-| OpenROAD flow scripts ($FLOW_HOME), with Yosys and OpenROAD | the routed block |
+| OpenROAD flow scripts ($FLOW_HOME), with Yosys and OpenROAD | the routed blocks |
+| Icarus Verilog, Verilator | the test that every Verilog model reads |
 | the IHP SG13G2 kit ($PDK_ROOT/ihp-sg13g2) | layers, rules, models and the kit cells |
 
-Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending. `signoff run signoff/central.toml` ends `SIGNOFF PASS` on the tree of commit 0586dab, while signoff/pending still lists the cells, study figures and comparisons that are not met yet, so no release is cut. The style study will run only the drc, lvs and pex checks, so its verdict is `SIGNOFF PARTIAL` by design.
+Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending. `signoff run signoff/central.toml` and `signoff run signoff/gcd.toml` both end `SIGNOFF PASS`, while signoff/pending still lists the cells, study figures and comparisons that are not met yet, so no release is cut. The style study will run only the drc, lvs and pex checks, so its verdict will be `SIGNOFF PARTIAL` by design.
+
+JOBS sets the parallel ngspice runs of `make lib` (default: every core), and NUM_CORES the cores that ORFS uses for a block (default: every core). `make test` runs the unit tests alone (`python3 -m pytest -q tests`).
 
 ## Use
 
-From the command line:
+Every command works from any folder; what it needs from the project ships with the package. Bad input stops with one `Error:` line before anything runs, and a failed run leaves the previous views or nothing, with the failed tool's log kept under `--out`. The times are wall times on this machine, with 8 cores.
 
-| command | what it does |
-|---|---|
-| `ixfold cell icg --drive 8 --style drain-inner --out build/` | one clock gate: its views, its extracted netlist, Liberty at typ (`--corners typ,slow` for both) and Verilog |
-| `ixfold lib --corners typ,slow` | every cell of the central configuration, extracted and characterised, into build/lib |
-| `ixfold cell dlh --drive 4` | the D latch, the same way |
-| `ixfold cell ckmux2 --drive 8 --style drain-inner` | the clock mux, the same way |
-| `ixfold cell tap` | the double-height tie cell |
-| `ixfold compare` | the three central logic cells beside their kit composites after extraction (area, pin capacitance, delay, energy, fmax and leakage), written to reports/compare.md |
-| `make block` | block/central through Yosys's clockgate pass and ORFS, into build/block/central |
-| `make views` | characterises the cells, then rebuilds them and copies their Liberty, CDL, LEF and Verilog into views/ |
-| `make template` | reads the kit again and regenerates the template table |
-| `make clean` | removes build/ |
+| command | what it does | time |
+|---|---|---|
+| `ixfold cell icg --drive 8 --out build/` | one clock gate: GDS, CDL, LEF, its extracted netlist, Liberty at typ (`--corners typ,slow` or `both` for both) and Verilog | 26 s |
+| `ixfold cell dlh --drive 4` | the D latch, the same way, into build/ | 16 s |
+| `ixfold cell ckmux2 --drive 8` | the clock mux, the same way | 16 s |
+| `ixfold cell ckmux2 --drive 8 --style finger` | a study variant, named ixf_ckmux2_8_finger so that it never overwrites the release cell | 18 s |
+| `ixfold cell tap` | the double-height tie cell | 0.6 s |
+| `ixfold build --config central` | every cell of a configuration, with its Verilog from the committed Liberty, without simulation | 0.7 s |
+| `ixfold lib --corners typ,slow` | every cell of the central configuration (`--cell` for some), extracted and characterised, into build/lib/CORNER/CELL.lib (`--out` for another folder), with one merged library per corner in build/lib/ixfold_CORNER.lib | 106 s |
+| `ixfold compare -j 6` | the three central logic cells beside their kit composites after extraction (area, pin capacitance, delay, energy, fmax and leakage), written to reports/compare.md | 163 s |
+| `ixfold area` | the area accounting of Area-Efficient Layout Design for Output Transistors with Consideration of ESD Reliability (Sections II and III) beside its 11484 and 10296 um², and the clock gate's output stage predicted from the rule table for both styles at drives 4, 8 and 16 | 1 s |
+| `python3 -m ixfold.characterise.kitcheck` | our characteriser on sg13g2_lgcp_1 and sg13g2_dlhq_1 beside the kit's tables, into reports/kit_check.md | 13 s |
+| `make test` | the unit tests | 215 s |
+| `make block` | block/central through Yosys's clockgate pass and ORFS, into build/block/central | 154 s |
+| `make block BLOCK=gcd` | ORFS's gcd with our clock gates, into build/block/gcd | 284 s, beside other runs |
+| `make gcd` | the gcd block and `signoff run signoff/gcd.toml` (26 s) | |
+| `make reference` | gcd with sg13g2_lgcp_1, the reference for reports/blocks.md, outside CI | 313 s, beside other runs |
+| `make signoff` | `signoff run signoff/central.toml` | 74 s |
+| `make views` | `make lib`, then rebuilds the cells and copies their Liberty, CDL, LEF and Verilog into views/ | |
+| `make template` | reads the kit again and regenerates the template table | |
+| `make clean` | removes build/ | |
+
+Each time comes from one run: the cell, build, area and kit-check commands on the trees of commits 648bd98 and 611272a, `ixfold lib` at cc47947 and `ixfold compare` at 0586dab, `make test`, `make block` and `make signoff` from a CI run of `make check` at 6f2e53e, and the two gcd blocks at 611272a while other runs shared the cores. A command without a time was not timed.
 
 From Python:
 
