@@ -55,7 +55,7 @@ block: cells
 	@test -f block/$(BLOCK)/block.mk || { echo "no block/$(BLOCK)/block.mk"; exit 1; }
 	mkdir -p $(BLOCK_WORK)
 	IXFOLD_ROOT=$(CURDIR) IXFOLD_TOP=$(GATE_TOP) IXFOLD_RTL="$(GATE_RTL)" IXFOLD_LIBS="$(KIT_TYP_LIB) $(BLOCK_LIBS)" \
-	IXFOLD_ICG=$(GATE_ICG) IXFOLD_GATED=$(BLOCK_WORK)/gated.v yosys -q -l $(BLOCK_WORK)/gate.log -c $(GATE_SCRIPT)
+	IXFOLD_ICG=$(GATE_ICG) IXFOLD_GATE_CELL=$(GATE_CELL) IXFOLD_GATED=$(BLOCK_WORK)/gated.v yosys -q -l $(BLOCK_WORK)/gate.log -c $(GATE_SCRIPT)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk WORK_HOME=$(BLOCK_WORK) \
 		IXFOLD_ROOT=$(CURDIR) IXFOLD_GATED=$(BLOCK_WORK)/gated.v
 ifeq ($(BLOCK_ROWS),yes)
