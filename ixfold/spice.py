@@ -300,7 +300,12 @@ class Session:
             self._process.stdin.write(f"{commands}\necho {marker}\n")
             self._process.stdin.flush()
         except BrokenPipeError:
-            raise SpiceError(f"{source}: ngspice has stopped")
+            # ngspice may stop before it reads the block, so keep what it printed before it stopped
+            said = self._process.stdout.read()
+            self._transcript.write(said)
+            self._transcript.flush()
+            tail = "".join(said.splitlines(keepends=True)[-5:])
+            raise SpiceError(f"{source}: ngspice has stopped\n{tail}")
 
         lines = []
         for line in self._process.stdout:

@@ -113,7 +113,7 @@ include /path/to/ixfold/flow/ixfold.mk
 | file | what it does |
 |---|---|
 | flow/ixfold.mk | sets ADDITIONAL_LEFS, ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_GDS and ADDITIONAL_SITES with absolute paths for the cells in IXFOLD_CELLS, adds the clock muxes and latches to DONT_USE_CELLS so that synthesis never maps data logic onto them (instances by name still place), and sets TAPCELL_TCL and PRE_CTS_TCL; an unknown cell stops make with one line |
-| flow/clockgate.tcl | a Yosys script, run before ORFS, that reads the RTL, takes the top module from IXFOLD_TOP and runs the clockgate pass with our clock gate's Liberty; ORFS's own synthesis script has no such pass |
+| flow/clockgate.tcl | a Yosys script, run before ORFS, that reads the RTL, takes the top module from IXFOLD_TOP and runs the clockgate pass with our clock gate's Liberty, or with a clock gate named in IXFOLD_GATE_CELL; ORFS's own synthesis script has no such pass |
 | flow/tapcell.tcl | places ixf_tap_dh at both ends of every double-height row of any design |
 | flow/cts.tcl | lets a clock gate drive its own flip-flops, see below |
 
