@@ -194,6 +194,18 @@ Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF
 
 JOBS sets the parallel ngspice runs of `make lib` (default: every core), and NUM_CORES the cores that ORFS uses for a block (default: every core). `make test` runs the unit tests alone (`python3 -m pytest -q tests`).
 
+`.ci/run` runs `make check` and prints each step's wall time. On this machine, held to two cores with `taskset -c 0,1` and run with JOBS=2 and NUM_CORES=2 at commit d57d094, the whole run took 1276 s (21 minutes) against CI's limit of 60 minutes:
+
+| step | wall time (s) |
+|---|---|
+| install into a scratch virtual environment | 16 |
+| unit tests | 340 |
+| cells | 0 |
+| lib, three cells at two corners | 223 |
+| block/central | 76 |
+| `signoff run signoff/central.toml` | 276 |
+| block/gcd and `signoff run signoff/gcd.toml` | 345 |
+
 ## Use
 
 Every command works from any folder; what it needs from the project ships with the package. Bad input stops with one `Error:` line before anything runs, and a failed run leaves the previous views or nothing, with the failed tool's log kept under `--out`. The times are wall times on this machine, with 8 cores.
