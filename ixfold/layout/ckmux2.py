@@ -1,4 +1,4 @@
-"""Clock mux layout: inverter chain and output stage in the lower half, clocked inverters and select inverter in the upper half.
+"""Clock mux layout: inverters and output stage in the lower half, clocked and select inverters in the upper half.
 
 The upper row is mirrored about the select inverter's output strip, A0's clocked inverter on the
 left and A1's on the right, so the two data paths are drawn alike. m leaves each clocked inverter
@@ -11,7 +11,7 @@ import math
 from ..circuits import NMOS, PMOS
 from ..rules import rule
 from .canvas import Canvas, Half, snap
-from .frame import contact_column, draw_frame
+from .frame import contact_column, draw_frame, rail_strap
 from .row import Placer, strip_widths
 from .stage import draw_stage
 
@@ -164,7 +164,7 @@ def _lower(half, template, circuit, left):
 
     # both inverters, from a source strip of their own where the stage ends on a drain
     place = Placer(stage.right if shared else snap(stage.right + rule("Act.b")))
-    sources = [stage.contacts[-1]] if shared else []
+    sources = []
     if not shared:
         place.strip("source", outer)
         sources.append(snap(place["source"][1] - reach))
@@ -188,8 +188,7 @@ def _lower(half, template, circuit, left):
     wire = stage.wire
     drains = {"mx": [], "mb": []}
     for name in names:
-        x0, x1 = place[name]
-        x = snap(x0 + reach) if name == names[-1] else place.center(name)
+        x = snap(place[name][0] + reach) if name == names[-1] else place.center(name)
         if name.startswith("source"):
             sources.append(x)
             continue
@@ -197,19 +196,15 @@ def _lower(half, template, circuit, left):
         _, top = contact_column(half, x, *p_band)
         half.rect("Metal1", x - metal, bottom - cap, x + metal, top + cap)
         drains[name[:2]].append(x)
-    for x in sources[1:] if shared else sources:
-        _, top = contact_column(half, x, *n_band)
-        half.rect("Metal1", x - metal, 0, x + metal, top + cap)
-        bottom, _ = contact_column(half, x, *p_band)
-        half.rect("Metal1", x - metal, bottom - cap, x + metal, row)
+    for x in sources:
+        rail_strap(half, template, x, n_band, p_band)
 
     # gate columns
     extension = rule("Gat.c")
-    for index in range(second.fingers):
-        x0, x1 = place[f"second{index}"]
-        half.rect("GatPoly", x0, n_band[0] - extension, x1, p_band[1] + extension)
-    for index in range(first.fingers):
-        x0, x1 = place[f"first{index}"]
+    columns = [f"second{index}" for index in range(second.fingers)]
+    columns += [f"first{index}" for index in range(first.fingers)]
+    for column in columns:
+        x0, x1 = place[column]
         half.rect("GatPoly", x0, n_band[0] - extension, x1, p_band[1] + extension)
 
     # mx from its straps to the stage's bar pad
@@ -238,7 +233,6 @@ def _logic(half, template, circuit, rows, place, width):
     poly = rule("Cnt.d")
     metal = rule("M1.a") / 2
     cap = rule("M1.c1")
-    row_height = template.site.row_height
     sn = place.center("sn")
 
     # one Activ row in each band
@@ -265,7 +259,7 @@ def _logic(half, template, circuit, rows, place, width):
     # supplies beside the select inverter
     for tag in TAGS:
         x = place.center(f"supply_near{tag}")
-        _rail_strap(half, row_height, rows, x)
+        rail_strap(half, template, x, rows.n_contacts, rows.p_contacts)
 
 
 def _clocked_inverter(half, template, circuit, rows, place, tag, side):
@@ -284,7 +278,6 @@ def _clocked_inverter(half, template, circuit, rows, place, tag, side):
     away = rule("Gat.d")
     pad = size + 2 * poly
     reach = rule("Cnt.f") + size / 2
-    row_height = template.site.row_height
     center = place.center(f"m{tag}")
     sn = place.center("sn")
     data_far, data_near = place[f"data_far{tag}"], place[f"data_near{tag}"]
@@ -309,7 +302,8 @@ def _clocked_inverter(half, template, circuit, rows, place, tag, side):
         half.rect("Cont", center - size / 2, y, center + size / 2, y + size)
 
     # far supply strip
-    _rail_strap(half, row_height, rows, snap(sum(data_far) / 2 - side * (gate / 2 + reach)))
+    supply = snap(sum(data_far) / 2 - side * (gate / 2 + reach))
+    rail_strap(half, template, supply, rows.n_contacts, rows.p_contacts)
 
     # m strap around the pads, stepped aside over the far series node
     near = snap(center - side * (size / 2 + cap + rule("M1.b")))
@@ -363,13 +357,3 @@ def _column(half, rows, span):
 def _spread(first, second):
     """Outer edges of two spans."""
     return min(first[0], second[0]), max(first[1], second[1])
-
-
-def _rail_strap(half, row_height, rows, x):
-    """Contacts of a supply strip, strapped to the outer rail and the middle rail."""
-    metal = rule("M1.a") / 2
-    cap = rule("M1.c1")
-    _, top = contact_column(half, x, *rows.n_contacts)
-    half.rect("Metal1", x - metal, 0, x + metal, top + cap)
-    bottom, _ = contact_column(half, x, *rows.p_contacts)
-    half.rect("Metal1", x - metal, bottom - cap, x + metal, row_height)

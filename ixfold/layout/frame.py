@@ -33,6 +33,16 @@ def contact_column(half, x_center, y0, y1, count=None):
     return bottom, top
 
 
+def rail_strap(half, template, x, n_band, p_band):
+    """A source strip's contacts in both bands, strapped to the outer rail and the middle rail."""
+    metal = rule("M1.a") / 2
+    cap = rule("M1.c1")
+    _, top = contact_column(half, x, *n_band)
+    half.rect("Metal1", x - metal, 0, x + metal, top + cap)
+    bottom, _ = contact_column(half, x, *p_band)
+    half.rect("Metal1", x - metal, bottom - cap, x + metal, template.site.row_height)
+
+
 def draw_frame(canvas, template, width, crossings=(), pmos_implant=True):
     """Everything but the devices. crossings lists the x spans of poly that crosses the middle tie."""
     height = template.site.height

@@ -10,7 +10,7 @@ import math
 from ..circuits import icg as icg_circuit
 from ..rules import rule
 from .canvas import GRID, Canvas, Half, snap
-from .frame import contact_column, draw_frame
+from .frame import contact_column, draw_frame, rail_strap
 from .row import STRAP, LogicRow, Placer, strip_widths
 from .stage import draw_stage
 
@@ -65,8 +65,8 @@ def draw(circuit, template):
     lower.rect("Activ", nand_left, n_bottom, nand["end"][1], n_top)
     lower.rect("Activ", nand_left, nand_p_bottom, nand["end"][1], p_top)
     if not shared:
-        _rails(lower, template, snap(nand["a"][0] - reach), (n_bottom, n_top), (nand_p_bottom, p_top))
-    _rails(lower, template, snap(nand["d"][1] + reach), (n_bottom, n_top), (nand_p_bottom, p_top))
+        rail_strap(lower, template, snap(nand["a"][0] - reach), (n_bottom, n_top), (nand_p_bottom, p_top))
+    rail_strap(lower, template, snap(nand["d"][1] + reach), (n_bottom, n_top), (nand_p_bottom, p_top))
 
     # NAND straps onto the gate wire, and VDD between the enable fingers
     wire = stage.wire
@@ -131,16 +131,6 @@ def draw(circuit, template):
 def _stage_width(fingers, last):
     inner, outer = strip_widths()
     return snap(outer + (fingers - 1) * inner + fingers * rule("Gat.a") + (outer if last is None else last))
-
-
-def _rails(half, template, x, n_band, p_band):
-    """A source strip's contacts, strapped to VSS and VDD."""
-    metal = rule("M1.a") / 2
-    cap = rule("M1.c1")
-    _, top = contact_column(half, x, *n_band)
-    half.rect("Metal1", x - metal, 0, x + metal, top + cap)
-    bottom, _ = contact_column(half, x, *p_band)
-    half.rect("Metal1", x - metal, bottom - cap, x + metal, template.site.row_height)
 
 
 def _logic(half, row, a, b, d):
