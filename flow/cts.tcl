@@ -50,10 +50,15 @@ proc ixfold::net_load {net} {
   return [list $pins [expr {double($x1 - $x0 + $y1 - $y0) / $dbu}]]
 }
 
+# pins plus estimated wire, in F
+proc ixfold::estimated_load {pins length clock_cap} {
+  return [expr {$pins + $length * 1e-6 * $clock_cap}]
+}
+
 # decision for one net: 1 to skip its tree
 proc ixfold::within_rating {drive pins length clock_cap} {
   variable rated_per_drive
-  return [expr {$pins + $length * 1e-6 * $clock_cap <= $drive * $rated_per_drive}]
+  return [expr {[estimated_load $pins $length $clock_cap] <= $drive * $rated_per_drive}]
 }
 
 proc ixfold::skipped_nets {} {
@@ -73,13 +78,13 @@ proc ixfold::skipped_nets {} {
     }
     set net [$iterm getNet]
     lassign [net_load $net] pins length
-    set load [expr {($pins + $length * 1e-6 * $clock_cap) * 1e15}]
+    set verdict "keeps its tree"
     if {[within_rating $drive $pins $length $clock_cap]} {
       lappend skipped [$net getName]
-      puts [format "cts.tcl: %s from %s, %.1f fF of %d fF rated: no tree" [$net getName] [$inst getName] $load [expr {$drive * 20}]]
-    } else {
-      puts [format "cts.tcl: %s from %s, %.1f fF of %d fF rated: keeps its tree" [$net getName] [$inst getName] $load [expr {$drive * 20}]]
+      set verdict "no tree"
     }
+    puts [format "cts.tcl: %s from %s, %.1f fF of %d fF rated: %s" [$net getName] [$inst getName] \
+            [expr {[estimated_load $pins $length $clock_cap] * 1e15}] [expr {$drive * 20}] $verdict]
   }
   return $skipped
 }

@@ -96,7 +96,7 @@ def parse(text):
     return figures
 
 
-def _libs(folder):
+def _libs():
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / KIT_LIB).is_file():
         raise BlockError(f"the kit's typical Liberty is not under PDK_ROOT ({root})")
@@ -113,7 +113,7 @@ def measure(folder, design):
     openroad = shutil.which("openroad")
     if not openroad:
         raise BlockError("openroad is not on PATH")
-    env = dict(os.environ, IXFOLD_BLOCK_LIBS=" ".join(_libs(folder)), IXFOLD_BLOCK_ODB=str(files["odb"]),
+    env = dict(os.environ, IXFOLD_BLOCK_LIBS=" ".join(_libs()), IXFOLD_BLOCK_ODB=str(files["odb"]),
                IXFOLD_BLOCK_SDC=str(files["sdc"]), IXFOLD_BLOCK_SPEF=str(files["spef"]))
     with tempfile.TemporaryDirectory() as work:
         try:

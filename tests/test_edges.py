@@ -28,6 +28,16 @@ def _crossing(time, voltage, level, after, rising):
     raise AssertionError("no crossing")
 
 
+def _waveform(tmp_path, cell, case, path):
+    """Time, input and output of one path of the bench's deck, as ngspice writes them."""
+    ports = spice.subckt_ports(CASES / case, cell)
+    text = edges.deck(cell, ports, TYP.vdd, tmp_path / "header.spice", CASES / case, "typ")
+    text = text.replace(".endc", f"wrdata wave.txt v(in_{path}) v(out_{path})\n.endc")
+    spice.run(text, tmp_path / "wave", name="wave")
+    data = np.loadtxt(tmp_path / "wave" / "wave.txt")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
 @pytest.mark.parametrize("rise, fall", [(240.0, 170.0), (170.0, 240.0)])
 def test_skew_is_positive_whichever_edge_is_slower(rise, fall):
     assert edges.figures([("", rise, fall)]) == {"rise_ps": rise, "fall_ps": fall, "skew_ps": 70.0}
@@ -68,12 +78,7 @@ def test_asymmetric_cells_against_raw_waveform(tmp_path, case, slower):
     assert values["skew_ps"] == pytest.approx(values[slower] - values[faster])
 
     # the same edges read a second way, from the waveform that ngspice writes
-    ports = spice.subckt_ports(CASES / case, "ixf_icg_8")
-    text = edges.deck("ixf_icg_8", ports, TYP.vdd, tmp_path / "header.spice", CASES / case, "typ")
-    text = text.replace(".endc", "wrdata wave.txt v(in_clk) v(out_clk)\n.endc")
-    spice.run(text, tmp_path / "wave", name="wave")
-    data = np.loadtxt(tmp_path / "wave" / "wave.txt")
-    time, source, output = data[:, 0], data[:, 1], data[:, 3]
+    time, source, output = _waveform(tmp_path, "ixf_icg_8", case, "clk")
     start, _ = edges.window()
     level = TYP.vdd / 2
     middle = start + edges.PERIOD / 2
@@ -172,12 +177,7 @@ def test_latch_gate_path_against_raw_waveform(tmp_path, case, slower):
     assert values["skew_ps"] == pytest.approx(values[slower] - values[faster])
 
     # Q rises at the third opening edge and falls at the fourth, read again from the waveform
-    ports = spice.subckt_ports(CASES / case, "ixf_dlh_4")
-    text = edges.deck("ixf_dlh_4", ports, TYP.vdd, tmp_path / "header.spice", CASES / case, "typ")
-    text = text.replace(".endc", "wrdata wave.txt v(in_gate) v(out_gate)\n.endc")
-    spice.run(text, tmp_path / "wave", name="wave")
-    data = np.loadtxt(tmp_path / "wave" / "wave.txt")
-    time, gate, output = data[:, 0], data[:, 1], data[:, 3]
+    time, gate, output = _waveform(tmp_path, "ixf_dlh_4", case, "gate")
     level = TYP.vdd / 2
     first = edges.edge_start(edges.SETTLE_CYCLES) - edges.PERIOD / 4
     second = first + edges.PERIOD
