@@ -73,6 +73,14 @@ search bisects the bracket as it does before trials tell the edges apart, so
 a flat push-out with a sharp edge closes from a range of up to 512 ps within
 the 10 bisections allowed.
 
+Each transient steps at most a tenth of the fastest output edge it can
+see. The delay tables go down to 2% of the largest load, where X of
+ixf_ckmux2_8 rises in about 17 ps at typ, so their runs step at most 1 ps.
+Every other run sits at the rated load, where the output edges of our three
+cells take 70 ps or more, and steps at most 5 ps. Each point of a delay
+table is held to this rule, its rated-load column also for the 5 ps runs,
+and characterisation stops on an edge that is too short.
+
 Each input pin's Liberty capacitance is the charge it draws over the swing
 on each edge, at the rated load, taken from the first run that measures the
 pin. A delay arc's run measures its related pin with the output switching,

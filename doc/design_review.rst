@@ -62,8 +62,8 @@ this project that covers it.
        seeded from the neighbouring grid point with at most 8 steps, and
        planted faults only in the central configuration.
      - ``tests/test_characterise.py::test_session_stops_one_analysis_past_its_budget``.
-       ``make lib`` prints each corner's count. ixf_icg_8 takes 251 and 269
-       analyses at typ and slow, ixf_dlh_4 290 and 297, ixf_ckmux2_8 163 at
+       ``make lib`` prints each corner's count. ixf_icg_8 takes 246 and 262
+       analyses at typ and slow, ixf_dlh_4 289 and 291, ixf_ckmux2_8 163 at
        both. The search may take up to 10 steps per edge, not 8, and stands
        in signoff/pending as ``characterise:search-steps``.
    * - R4
@@ -343,3 +343,8 @@ this project that covers it.
        and a walk that meets a fork fails. The logic check of ``signoff run
        signoff/central.toml`` passes on ixf_ckmux2_8. ixf_ckmux2_4 is in no
        sign-off configuration yet, so no logic check has run on it.
+   * - T1
+     - medium
+     - Typical rise_transition of ixf_ckmux2_8 at 6.4 fF read 19.35 ps, against 16.93 ps at a 1 ps step.
+     - Delay tables step at most 1 ps, rated-load runs 5 ps.
+     - ``tests/test_transition_step.py``

@@ -373,7 +373,9 @@ def test_delay_matches_hand_formula_and_the_edge_bench(tmp_path):
     assert delays["cell_fall"] * 1e12 == pytest.approx(bench["fall_ps"], abs=0.5)
 
 
-def test_pin_capacitance_and_energy_of_a_switch_stand_in(tmp_path):
+def test_pin_capacitance_and_energy_of_a_switch_stand_in(tmp_path, monkeypatch):
+    # The stand-in's GCLK rises in 6.6 ps at the smallest load, so its arc needs a finer step.
+    monkeypatch.setattr(engine, "ARC_STEP", 0.5e-12)
     setting = _setting(tmp_path, "characterise_switch_as_icg8.spice")
     result = engine.arc_job(setting)
     assert result["analyses"] == len(recipes.SLEWS) * len(recipes.LOAD_SHARES)
@@ -388,6 +390,41 @@ def test_pin_capacitance_and_energy_of_a_switch_stand_in(tmp_path):
         for load, energy_rise, energy_fall in zip(loads, row_rise, row_fall):
             assert abs(energy_rise) < 0.06 * load * TYP.vdd ** 2 * 1e12
             assert abs(energy_fall) < 0.06 * load * TYP.vdd ** 2 * 1e12
+
+
+# output edges against the transient step
+
+RATED = recipes.rated_load(8)
+SMALL = recipes.loads(8)[0]
+
+
+@pytest.mark.parametrize("rise, fall, load, passes", [
+    (10.01e-12, 30e-12, SMALL, True),
+    (9.99e-12, 30e-12, SMALL, False),
+    (30e-12, 9.99e-12, SMALL, False),
+    (50.01e-12, 80e-12, RATED, True),
+    (49.99e-12, 80e-12, RATED, False),
+    (80e-12, 49.99e-12, RATED, False),
+    (math.nan, 30e-12, SMALL, False),
+])
+def test_each_output_edge_spans_ten_steps_of_every_run_that_sees_it(rise, fall, load, passes):
+    values = {"rise_transition": rise, "fall_transition": fall}
+    if passes:
+        engine.check_edges(values, load, RATED)
+    else:
+        with pytest.raises(CharacteriseError, match="shorter than 10 steps"):
+            engine.check_edges(values, load, RATED)
+
+
+def test_arc_faster_than_ten_steps_raises(tmp_path):
+    setting = _setting(tmp_path, "characterise_switch_as_icg8.spice")
+    with pytest.raises(CharacteriseError, match="rise_transition of 6.[0-9]+ ps at 6.4 fF is shorter than 10 steps"):
+        engine.arc_job(setting)
+
+
+def test_point_without_an_edge_raises():
+    with pytest.raises(KeyError):
+        engine.check_edges({"rise_transition": 30e-12}, SMALL, RATED)
 
 
 def test_input_that_draws_no_charge_raises(tmp_path):
@@ -669,7 +706,9 @@ def test_select_arcs_follow_their_sense(tmp_path, arc):
     assert values["cell_fall"] == pytest.approx(400 * load * math.log(2), rel=0.15)
 
 
-def test_data_arc_keeps_both_side_states_and_measures_its_pin(tmp_path):
+def test_data_arc_keeps_both_side_states_and_measures_its_pin(tmp_path, monkeypatch):
+    # The RC stand-in's X rises in 46 ps at the rated load, so the runs there would need a finer step.
+    monkeypatch.setattr(engine, "RATED_STEP", 4e-12)
     setting = _family_setting(tmp_path, "ckmux2", "ixf_ckmux2_8", "characterise_rc_as_ckmux2_8.spice", 8)
     result = engine.arc_job(setting, recipes.CKMUX2.arcs[0])
     assert result["analyses"] == 2 * len(recipes.SLEWS) * len(recipes.LOAD_SHARES)

@@ -162,7 +162,6 @@ def test_missing_netlist_fails(tmp_path):
 
 # the committed Liberty at its fastest output edge
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss characterise:transition-step")
 def test_smallest_load_rise_transition_against_a_fine_step(tmp_path):
     cell = "ixf_ckmux2_8"
     compare.build_views([cell], tmp_path / "views")

@@ -15,8 +15,13 @@ from .trials import CharacteriseError
 
 BUDGET = 300
 
+# longest transient step, at most a tenth of the fastest output edge that a run sees; the delay
+# tables go down to 2% of the largest load, and every other run sits at the rated load
+ARC_STEP = 1e-12
+RATED_STEP = 5e-12
+EDGE_STEPS = 10
+
 # run timing, seconds
-MAX_STEP = 10e-12
 START = 0.1e-9
 SETTLE = 1e-9
 QUIET_WINDOW = 0.2e-9
@@ -159,7 +164,7 @@ def _arc_point(run, setting, slew, load, arc=None, held_levels=None):
     commands = [
         alter_inputs(waves),
         f"alter cload = {load:.6g}",
-        f"tran {MAX_STEP:.6g} {stop:.9g}",
+        f"tran {ARC_STEP:.6g} {stop:.9g}",
         f"meas tran cell_{first} trig v({related}) val={middle:.6g} rise=1 targ v({output}) val={middle:.6g} {first}=1",
         _transition(output, first, low, high),
         f"meas tran cell_{second} trig v({related}) val={middle:.6g} fall=1 "
@@ -215,7 +220,7 @@ def _clocked_point(run, setting, slew, load, arc):
     commands = [
         alter_inputs(waves),
         f"alter cload = {load:.6g}",
-        f"tran {MAX_STEP:.6g} {stop:.9g}",
+        f"tran {ARC_STEP:.6g} {stop:.9g}",
         f"meas tran cell_rise trig v({gate}) val={middle:.6g} rise=1 targ v({output}) val={middle:.6g} rise=1",
         _transition(output, "rise", low, high),
         f"meas tran cell_fall trig v({gate}) val={middle:.6g} rise=2 targ v({output}) val={middle:.6g} fall=1",
@@ -275,6 +280,18 @@ def _pin_capacitance(values, pin, vdd):
     return rise, fall
 
 
+def check_edges(values, load, rated):
+    """Both output edges of a point span EDGE_STEPS steps of every run that sees them.
+
+    The runs at the rated load see the same edges as this table's column there.
+    """
+    step = RATED_STEP if load == rated else ARC_STEP
+    for edge in ("rise_transition", "fall_transition"):
+        if not values[edge] >= EDGE_STEPS * step:
+            raise CharacteriseError(f"{edge} of {values[edge] * 1e12:.4g} ps at {load * 1e15:.4g} fF is shorter "
+                                    f"than {EDGE_STEPS} steps of {step * 1e12:g} ps")
+
+
 def _slower(points):
     """Per output edge, the side state whose delay is larger: its delay, slew and energy."""
     values, rise_energy, fall_energy = points[0]
@@ -305,6 +322,8 @@ def arc_job(setting, arc=None):
                 else:
                     points = [_arc_point(run.send, setting, slew, load, arc, levels)
                               for levels in (arc.held, *arc.sides)]
+                for point in points:
+                    check_edges(point[0], load, rated)
                 if index == PIN_SLEW and load == rated:
                     capacitance = _pin_capacitance(points[0][0], arc.related_pin, vdd)
                 values, rise_energy, fall_energy = _slower(points)
@@ -359,7 +378,7 @@ def input_energy_job(setting, entry, table=None):
                 if pin in preset:
                     waves[pin] = preset[pin] + _shifted(points, offset)
             output = recipe.output.lower()
-            commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {times[2]:.9g}",
+            commands = [alter_inputs(waves), f"tran {RATED_STEP:.6g} {times[2]:.9g}",
                         f"meas tran out_peak max v({output}) from={offset:.9g} to={times[2]:.9g}",
                         f"meas tran out_dip min v({output}) from={offset:.9g} to={times[2]:.9g}",
                         *_charge_measures(entry.pin.lower(), times)]
@@ -463,7 +482,7 @@ def state_leakage_job(setting):
 
 def record(run, waves, stop, names):
     """One transient with waves on the inputs until stop, and the named nodes' waveforms."""
-    commands = [alter_inputs(waves), f"tran {MAX_STEP:.6g} {stop:.9g}",
+    commands = [alter_inputs(waves), f"tran {RATED_STEP:.6g} {stop:.9g}",
                 "wrdata " + TRIAL_FILE + " " + " ".join(f"v({name})" for name in names)]
     path = Path(run.folder) / TRIAL_FILE
     path.unlink(missing_ok=True)

@@ -12,11 +12,11 @@ module ixf_dlh_4 (Q, D, GATE);
       Q <= D;
 
   specify
-    (D => Q) = (0.269071, 0.235099);
-    (posedge GATE => (Q +: D)) = (0.251781, 0.258872);
-    $setuphold(negedge GATE, posedge D, 0.346342, -0.274199);
-    $setuphold(negedge GATE, negedge D, 0.178663, -0.133668);
+    (D => Q) = (0.269091, 0.235109);
+    (posedge GATE => (Q +: D)) = (0.251892, 0.259207);
+    $setuphold(negedge GATE, posedge D, 0.34637, -0.274182);
+    $setuphold(negedge GATE, negedge D, 0.178518, -0.133506);
     // minimum high pulse of GATE; $setup, as Yosys reads no $width
-    $setup(posedge GATE, negedge GATE, 0.342147);
+    $setup(posedge GATE, negedge GATE, 0.342282);
   endspecify
 endmodule

@@ -14,8 +14,8 @@ module ixf_icg_8 (GCLK, CLK, GATE);
   assign GCLK = CLK & enable;
 
   specify
-    (CLK => GCLK) = (0.178762, 0.176604);
-    $setuphold(posedge CLK, posedge GATE, 0.13947, -0.105705);
-    $setuphold(posedge CLK, negedge GATE, 0.226737, -0.21792);
+    (CLK => GCLK) = (0.178669, 0.176716);
+    $setuphold(posedge CLK, posedge GATE, 0.139652, -0.105472);
+    $setuphold(posedge CLK, negedge GATE, 0.226872, -0.21778);
   endspecify
 endmodule
