@@ -79,8 +79,8 @@ this project that covers it.
      - ``tests/test_characterise.py``: a late full pulse, a runt pulse and an
        unbracketed search must fail. reports/kit_check.md runs our
        characteriser on the extracted sg13g2_lgcp_1: its delays are within
-       8% of the kit's table, its GATE setup is 88.0 ps against 74.5 ps and
-       its hold -47.5 ps against -36.9 ps, both listed there as misses. The
+       8% of the kit's table, its GATE setup is 87.8 ps against 74.6 ps and
+       its hold -47.1 ps against -36.9 ps, both listed there as misses. The
        arcs check of ``signoff run signoff/central.toml`` passes at setup and
        30% short of it.
    * - R5

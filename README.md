@@ -142,18 +142,18 @@ The SDC must not let two clocks reach the same net, because OpenROAD's CTS stops
 
 ## Characterisation
 
-`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, build/lib/CORNER/CELL.lib, which `make views` copies into views/lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make lib` gave these figures, for the clock gate at commit ab52fc6, for the clock mux at commit ba9dbc4 and for the latch at commit cc47947 (the later runs left the clock gate's Liberty unchanged), delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
+`ixfold lib` extracts every cell of a configuration with `signoff extract` and characterises that netlist with our own ngspice runs at typ (tt, 1.20 V, 25 °C) and slow (ss, 1.08 V, 125 °C). It writes one whole Liberty library per cell and corner, build/lib/CORNER/CELL.lib, which `make views` copies into views/lib, and `ixfold build` writes the Verilog's specify delays from the committed typical Liberty. The trial rules of the constraint searches are in doc/characterisation.rst. `make lib` on the tree of commit a549c2a gave these figures, delays at a 0.06 ns input slew and N x 20 fF, constraints at 0.2 ns on both pins:
 
 | cell | corner | analyses | delays, rise / fall (ps) | constraints (ps) |
 |---|---|---|---|---|
-| ixf_icg_8 | typ | 251 | CLK to GCLK 178.8 / 176.6 | GATE setup rising / falling 139.5 / 226.7 |
-| ixf_icg_8 | slow | 269 | CLK to GCLK 275.1 / 264.9 | GATE setup rising / falling 210.8 / 295.3 |
-| ixf_dlh_4 | typ | 292 | D to Q 269.1 / 235.1, GATE to Q 251.8 / 258.9 | D setup 346.3 / 178.7, hold -274.2 / -133.7, GATE pulse 342.1 |
-| ixf_dlh_4 | slow | 291 | D to Q 426.6 / 360.5, GATE to Q 397.6 / 396.7 | D setup 469.7 / 252.7, hold -363.4 / -186.5, GATE pulse 447.4 |
-| ixf_ckmux2_8 | typ | 163 | A0 to X 235.1 / 238.7, A1 to X 233.2 / 239.9 | none |
-| ixf_ckmux2_8 | slow | 163 | A0 to X 365.4 / 369.9, A1 to X 361.6 / 372.2 | none |
+| ixf_icg_8 | typ | 246 | CLK to GCLK 178.7 / 176.7 | GATE setup rising / falling 139.7 / 226.9 |
+| ixf_icg_8 | slow | 262 | CLK to GCLK 275.0 / 265.1 | GATE setup rising / falling 210.9 / 295.3 |
+| ixf_dlh_4 | typ | 289 | D to Q 269.1 / 235.1, GATE to Q 251.9 / 259.2 | D setup 346.4 / 178.5, hold -274.2 / -133.5, GATE pulse 342.3 |
+| ixf_dlh_4 | slow | 291 | D to Q 426.7 / 360.6, GATE to Q 397.8 / 396.7 | D setup 469.7 / 252.6, hold -363.4 / -186.8, GATE pulse 447.4 |
+| ixf_ckmux2_8 | typ | 163 | A0 to X 234.8 / 238.3, A1 to X 232.8 / 239.6 | none |
+| ixf_ckmux2_8 | slow | 163 | A0 to X 365.2 / 369.7, A1 to X 361.4 / 372.0 | none |
 
-The latch is the one near the limit of 300 analyses per cell and corner. Its searches take their nominal delays from its own D and GATE arcs, and its quiet edges are found from the size of Q's glitch, which keeps it at 292 at typ. Every library passes signoff's liberty and arcs checks, including the latch's pulse width and its setup and hold on both D edges.
+The latch is the one near the limit of 300 analyses per cell and corner. Its searches take their nominal delays from its own D and GATE arcs, and its quiet edges are found from the size of Q's glitch, which keeps it at 289 at typ. Every library passes signoff's liberty and arcs checks, including the latch's pulse width and its setup and hold on both D edges.
 
 The glitch bench sees no pulse of ixf_icg_8 while GATE toggles with CLK high. The fmax bench gives these figures in `signoff run signoff/central.toml` on the tree of commit 0586dab (not bound, compared with the kit in reports/compare.md):
 
@@ -212,16 +212,16 @@ Every command works from any folder; what it needs from the project ships with t
 
 | command | what it does | time |
 |---|---|---|
-| `ixfold cell icg --drive 8 --out build/` | one clock gate: GDS, CDL, LEF, its extracted netlist, Liberty at typ (`--corners typ,slow` or `both` for both) and Verilog | 26 s |
-| `ixfold cell dlh --drive 4` | the D latch, the same way, into build/ | 16 s |
-| `ixfold cell ckmux2 --drive 8` | the clock mux, the same way | 16 s |
-| `ixfold cell ckmux2 --drive 8 --style finger` | a study variant, named ixf_ckmux2_8_finger so that it never overwrites the release cell | 18 s |
+| `ixfold cell icg --drive 8 --out build/` | one clock gate: GDS, CDL, LEF, its extracted netlist, Liberty at typ (`--corners typ,slow` or `both` for both) and Verilog | 42 s |
+| `ixfold cell dlh --drive 4` | the D latch, the same way, into build/ | 52 s |
+| `ixfold cell ckmux2 --drive 8` | the clock mux, the same way | 118 s |
+| `ixfold cell ckmux2 --drive 8 --style finger` | a study variant, named ixf_ckmux2_8_finger so that it never overwrites the release cell | 117 s |
 | `ixfold cell tap` | the double-height tie cell | 0.6 s |
 | `ixfold build --config central` | every cell of a configuration, with its Verilog from the committed Liberty, without simulation | 0.7 s |
-| `ixfold lib --corners typ,slow` | every cell of the central configuration (`--cell` for some), extracted and characterised, into build/lib/CORNER/CELL.lib (`--out` for another folder), with one merged library per corner in build/lib/ixfold_CORNER.lib | 106 s |
+| `ixfold lib --corners typ,slow` | every cell of the central configuration (`--cell` for some), extracted and characterised, into build/lib/CORNER/CELL.lib (`--out` for another folder), with one merged library per corner in build/lib/ixfold_CORNER.lib | 419 s |
 | `ixfold compare -j 6` | the three central logic cells beside their kit composites after extraction (area, pin capacitance, delay, energy, fmax and leakage), written to reports/compare.md | 163 s |
 | `ixfold area` | the area accounting of Area-Efficient Layout Design for Output Transistors with Consideration of ESD Reliability (Sections II and III) beside its 11484 and 10296 um², and the clock gate's output stage predicted from the rule table for both styles at drives 4, 8 and 16 | 1 s |
-| `python3 -m ixfold.characterise.kitcheck` | our characteriser on sg13g2_lgcp_1 and sg13g2_dlhq_1 beside the kit's tables, into reports/kit_check.md | 13 s |
+| `python3 -m ixfold.characterise.kitcheck` | our characteriser on sg13g2_lgcp_1 and sg13g2_dlhq_1 beside the kit's tables, into reports/kit_check.md | 59 s |
 | `make test` | the unit tests | 215 s |
 | `make block` | block/central through Yosys's clockgate pass and ORFS, into build/block/central | 154 s |
 | `make block BLOCK=gcd` | ORFS's gcd with our clock gates, into build/block/gcd | 284 s, beside other runs |
@@ -232,7 +232,7 @@ Every command works from any folder; what it needs from the project ships with t
 | `make template` | reads the kit again and regenerates the template table | |
 | `make clean` | removes build/ | |
 
-Each time comes from one run: the cell, build, area and kit-check commands on the trees of commits 648bd98 and 611272a, `ixfold lib` at cc47947 and `ixfold compare` at 0586dab, `make test`, `make block` and `make signoff` from a CI run of `make check` at 6f2e53e, and the two gcd blocks at 611272a while other runs shared the cores. A command without a time was not timed.
+Each time comes from one run: the four cell commands, `ixfold lib` (as `make lib`) and the kit check on the tree of commit a549c2a, the tap, build and area commands on the trees of commits 648bd98 and 611272a, `ixfold compare` at 0586dab, `make test`, `make block` and `make signoff` from a CI run of `make check` at 6f2e53e, and the two gcd blocks at 611272a while other runs shared the cores. A command without a time was not timed.
 
 From Python:
 
