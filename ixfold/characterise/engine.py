@@ -15,8 +15,8 @@ from .trials import CharacteriseError
 
 BUDGET = 300
 
-# longest transient step, at most a tenth of the fastest output edge that a run sees; the delay
-# tables go down to 2% of the largest load, and every other run sits at the rated load
+# Each run steps at most a tenth of the fastest output edge it sees. The delay tables go down
+# to 2% of the largest load, and every other run sits at the rated load.
 ARC_STEP = 1e-12
 RATED_STEP = 5e-12
 EDGE_STEPS = 10
