@@ -330,8 +330,8 @@ this project that covers it.
        its figures are committed; gcd.toml lists two cells; CI prints each
        step's wall time.
      - ``make check`` prints each step's wall time. A whole ``.ci/run``
-       held to 2 cores with JOBS=2 and NUM_CORES=2 took 1276 s at commit
-       d57d094, and the README gives its steps.
+       held to 2 cores with JOBS=2 and NUM_CORES=2 took 1386 s at commit
+       6f17889, and the README gives its steps.
    * - D4
      - low
      - A clock mux with three stages at drive 4 gives X = S ? not A1 : not A0,

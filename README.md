@@ -194,17 +194,17 @@ Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF
 
 JOBS sets the parallel ngspice runs of `make lib` (default: every core), and NUM_CORES the cores that ORFS uses for a block (default: every core). `make test` runs the unit tests alone (`python3 -m pytest -q tests`).
 
-`.ci/run` runs `make check` and prints each step's wall time. On this machine, held to two cores with `taskset -c 0,1` and run with JOBS=2 and NUM_CORES=2 at commit d57d094, the whole run took 1276 s (21 minutes) against CI's limit of 60 minutes:
+`.ci/run` runs `make check` and prints each step's wall time. On this machine, held to two cores with `taskset -c 0,1` and run with JOBS=2 and NUM_CORES=2 on a clean clone of commit 6f17889 with CI=true and an empty HOME, the whole run took 1386 s (23 minutes) against CI's limit of 60 minutes:
 
 | step | wall time (s) |
 |---|---|
-| install into a scratch virtual environment | 16 |
-| unit tests | 340 |
+| install into a scratch virtual environment | 11 |
+| unit tests | 328 |
 | cells | 0 |
-| lib, three cells at two corners | 223 |
-| block/central | 76 |
-| `signoff run signoff/central.toml` | 276 |
-| block/gcd and `signoff run signoff/gcd.toml` | 345 |
+| lib, three cells at two corners | 611 |
+| block/central | 49 |
+| `signoff run signoff/central.toml` | 180 |
+| block/gcd and `signoff run signoff/gcd.toml` | 207 |
 
 ## Use
 
