@@ -61,6 +61,9 @@ def within(liberty, simulated):
 def rise_transition(netlist, folder, cell, slew, load, max_step=FINE_STEP):
     """X's 20-80% rise, in ns, as S rises with A0 low and A1 high: a plain deck of our own."""
     vdd = TYP.vdd
+
+    # The ramp is worked out here rather than by engine.full_ramp, so that this second
+    # simulation shares no input code with the characteriser it checks.
     ramp = slew * 1e-9 / (spice.SLEW_HIGH - spice.SLEW_LOW)
     nets = {"VDD": "vdd", "VSS": "0", "A0": "0", "A1": "vdd", "S": "s", "X": "x"}
     ports = spice.subckt_ports(netlist, cell)
